@@ -1,0 +1,53 @@
+# Beadle: netlists, cosimulation library, benches and sign-off.
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := pixel colload bias rarray dac fiota cmfb intcap comp lvlup
+SCHEMATICS := $(LEAVES:%=xschem/%.sch)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+COSIM := build/cosim/beadle_cosim.so
+RTL := rtl/beadle_seq.sv rtl/beadle_cosim.sv
+export PDK := ihp-sg13g2
+
+.PHONY: all netlists schematics cosim channel test logic unit signoff clean
+
+all: netlists cosim channel
+
+# schematics are typed out from the hand-written leaf netlists and committed
+schematics: $(SCHEMATICS)
+xschem/%.sch: design/%.spice tools/spice2sch.py
+	$(PYTHON) tools/spice2sch.py $< $@
+
+netlists: $(NETLISTS)
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlist $<
+	@test -s $@
+
+# vlnggen names its library after the first .v file; with SystemVerilog sources it writes '.so'
+cosim: $(COSIM)
+$(COSIM): $(RTL)
+	@rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module beadle_cosim -Wno-fatal $(RTL:%=$(CURDIR)/%) > vlnggen.log 2>&1
+	mv build/cosim/.so $@
+
+channel: netlists cosim
+	signoff sim signoff/beadle.toml channel --corner tt
+
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/logic_tb rtl/beadle_seq.sv rtl/tb/logic_tb.sv
+	vvp -n build/logic/logic_tb
+	iverilog -g2012 -o build/logic/reset_tb rtl/beadle_seq.sv rtl/tb/reset_tb.sv
+	vvp -n build/logic/reset_tb
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists cosim
+	signoff run signoff/beadle.toml
+
+test: netlists cosim
+	$(PYTHON) tools/run_tests.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+"""Runs the channel's three one-frame decks (10, 50 and 90% of a 400 mV swing) in parallel."""
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import channel_figures  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = {10: 0.04, 50: 0.20, 90: 0.36}
+RELEASE = 60e-6
+FRAME_CYCLES = 264
+
+
+def spiceinit(folder):
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def header(title):
+    levels = [ROOT / "design/integ_core.spice", ROOT / "design/channel.spice"]
+    return "\n".join([title,
+                      f".include {os.environ['SIGNOFF_HEADER']}",
+                      f".include {os.environ['SIGNOFF_NETLIST']}"]
+                     + [f".include {path}" for path in levels]) + "\n"
+
+
+def run(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / "run.sp").write_text(deck)
+    log = open(folder / "run.log", "w")
+    return subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+def wait(process):
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def pixel_levels(base, swings):
+    """Column reset level and the floating-diffusion steps that give each target swing."""
+    folder = base / "pixel"
+    deck = header("Beadle pixel transfer for the channel bench") + f"""
+vvdd vdd 0 {{vdd}}
+vvpix vpix 0 1.2
+vrs rs 0 {{vddd}}
+vvref vref 0 0.5
+vfd fd 0 1.2
+xpixel fd col rs vpix 0 pixel
+xbias vref rb irefn irefp ncol nstarve pstarve vdd 0 bias
+xrarray col sump vref sumn rb 0 rarray
+vsump sump 0 0.45
+vsumn sumn 0 0.45
+xcolload col ncol 0 colload
+rirefn irefn 0 10meg
+rirefp vdd irefp 10meg
+.control
+dc vfd 1.2 0.5 -0.002
+wrdata transfer.txt v(col)
+.endc
+.end
+"""
+    code, _ = wait(run(folder, deck))
+    table = folder / "transfer.txt"
+    if code != 0 or not table.exists():
+        raise SystemExit(f"pixel transfer run failed, see {folder / 'run.log'}")
+    points = [tuple(float(v) for v in line.split()[:2]) for line in table.read_text().split("\n") if line.strip()]
+    reset = points[0][1]
+    steps = {}
+    for percent, swing in swings.items():
+        target = reset - swing
+        for (fd_a, col_a), (fd_b, col_b) in zip(points, points[1:]):
+            if col_b <= target <= col_a:
+                fd = fd_a + (target - col_a) * (fd_b - fd_a) / (col_b - col_a)
+                steps[percent] = 1.2 - fd
+                break
+        else:
+            raise SystemExit(f"the pixel cannot reach a column level of {target:.3f} V")
+    return reset, steps
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--clock", type=float, default=500e3)
+    args = parser.parse_args()
+    period = 1 / args.clock
+    base = Path(os.environ["SIGNOFF_DIR"])
+    cosim = ROOT / "build/cosim/beadle_cosim.so"
+    if not cosim.exists():
+        raise SystemExit(f"missing {cosim}: run make cosim")
+
+    reset, steps = pixel_levels(base, LEVELS)
+    print(f"pixel_reset_v = {reset:.5f}")
+
+    frame = (ROOT / "bench/channel_frame.sp").read_text().split("\n", 1)[1]
+    processes = {}
+    for percent in LEVELS:
+        deck = header(f"Beadle channel frame at {percent}%") + "\n".join([
+            f".param period={period:.6e} t_release={RELEASE:.6e}",
+            f".param t_stop={RELEASE + (FRAME_CYCLES + 3) * period:.6e} fd_step={steps[percent]:.6f}",
+            f'.model logic d_cosim simulation="{cosim}"',
+            frame])
+        processes[percent] = run(base / f"level{percent}", deck)
+
+    frames, failed = {}, []
+    for percent, process in processes.items():
+        code, cpu = wait(process)
+        print(f"cpu{percent}_s = {cpu:.1f}")
+        log = (base / f"level{percent}/run.log").read_text(errors="replace")
+        if code != 0:
+            failed.append(f"level {percent}%: ngspice exit {code}")
+            continue
+        try:
+            frames[percent] = channel_figures.frame(channel_figures.parse(log), LEVELS[percent])
+        except channel_figures.MeasurementError as error:
+            failed.append(f"level {percent}%: {error}")
+            continue
+        result = frames[percent]
+        print(f"code{percent} = {result['code']}")
+        print(f"ideal{percent}_lsb = {result['ideal_lsb']:.3f}")
+        print(f"swing{percent}_mv = {result['swing_v'] * 1e3:.2f}")
+        print(f"reset{percent}_v = {result['reset_v']:.4f}")
+        for check in result["checks"]:
+            print(f"# level {percent}%: no code error printed, {check}")
+    if failed:
+        for line in failed:
+            print(f"# {line}", file=sys.stderr)
+        return 1
+
+    for name, value in channel_figures.combine(frames).items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

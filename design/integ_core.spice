@@ -1,0 +1,10 @@
+* Beadle integrator core: the FI-DIGOTA, the resistor array and the DAC, drawn together
+.subckt integ_core vinp vinn sump sumn outp outn cmc rb d db irefn irefp nstarve pstarve vdd vddh vss
+xota sump sumn outp outn cmc nstarve pstarve vdd vss fiota
+xresistors vinp sump vinn sumn rb vss rarray
+xdac sump sumn d db irefn irefp vdd vddh vss dac
+
+* wire-load estimates of the summing nodes, which run across the core
+csump sump vss 5f
+csumn sumn vss 5f
+.ends integ_core

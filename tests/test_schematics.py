@@ -1,0 +1,76 @@
+import re
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import spice2sch  # noqa: E402
+
+LEVELS = {"integ_core", "channel"}
+LEAVES = sorted(p for p in (ROOT / "design").glob("*.spice") if p.stem not in LEVELS)
+
+
+def device_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line and not line.startswith(("*", ".")):
+            lines.append(re.sub(r"\s+m=1$", "", line) if line.upper().startswith("C") else line)
+    return sorted(lines)
+
+
+class Schematics(unittest.TestCase):
+    def test_every_leaf_is_there(self):
+        self.assertEqual([p.stem for p in LEAVES],
+                         sorted(["pixel", "colload", "bias", "rarray", "dac", "fiota",
+                                 "cmfb", "intcap", "comp", "lvlup"]))
+
+    def test_committed_schematics_are_current(self):
+        for leaf in LEAVES:
+            with self.subTest(leaf=leaf.stem):
+                _, text = spice2sch.schematic(leaf.read_text())
+                self.assertEqual((ROOT / "xschem" / f"{leaf.stem}.sch").read_text(), text)
+
+    def test_xschem_netlist_matches_the_leaf(self):
+        for leaf in LEAVES:
+            with self.subTest(leaf=leaf.stem):
+                netlist = (ROOT / "build/netlist" / f"{leaf.stem}.spice").read_text()
+                header = re.search(r"^\.subckt (.*)$", netlist, re.M).group(1).split()
+                name, ports, _ = spice2sch.parse(leaf.read_text())
+                self.assertEqual(header, [name] + ports)
+                self.assertEqual(device_lines(netlist), device_lines(leaf.read_text()))
+
+
+class Format(unittest.TestCase):
+    GOOD = ".subckt cell a b\n* why\nXM1 a b b b sg13_lv_nmos w=1u l=1u ng=1 m=1\n.ends cell\n"
+
+    def test_good_cell(self):
+        name, ports, devices = spice2sch.parse(self.GOOD)
+        self.assertEqual((name, ports), ("cell", ["a", "b"]))
+        self.assertEqual(devices[0][4], "why")
+
+    def test_continuation_line_fails(self):
+        with self.assertRaises(spice2sch.FormatError):
+            spice2sch.parse(self.GOOD.replace("m=1\n", "\n+ m=1\n"))
+
+    def test_multiplier_fails(self):
+        with self.assertRaises(spice2sch.FormatError):
+            spice2sch.parse(self.GOOD.replace("m=1", "m=4"))
+
+    def test_unknown_device_fails(self):
+        with self.assertRaises(spice2sch.FormatError):
+            spice2sch.parse(self.GOOD.replace("sg13_lv_nmos", "nfet_made_up"))
+
+    def test_unterminated_cell_fails(self):
+        with self.assertRaises(spice2sch.FormatError):
+            spice2sch.parse(self.GOOD.replace(".ends cell\n", ""))
+
+    def test_pins_land_on_labels(self):
+        _, text = spice2sch.schematic(self.GOOD)
+        self.assertIn("C {lab_pin.sym} 20 -30 0 0 {name=l_M1_20_-30 lab=a}", text)
+        self.assertIn("C {lab_pin.sym} -20 0 0 0 {name=l_M1_-20_0 lab=b}", text)
+
+
+if __name__ == "__main__":
+    unittest.main()
