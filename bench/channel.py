@@ -11,8 +11,8 @@ import channel_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = {10: 0.04, 50: 0.20, 90: 0.36}
-RELEASE = 60e-6
-FRAME_CYCLES = 264
+RELEASE = 30e-6
+FRAME_CYCLES = 288
 
 
 def spiceinit(folder):

@@ -49,17 +49,22 @@ rrow_select row_select_logic rs 1k
 .save v(col) v(integrator_reset_logic) v(valid) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + i(vvdd) i(vvddh) i(vvddd) i(vvref) v(decision) v(xchannel.outp) v(xchannel.outn)
 
+.csparam vdd_level={vdd}
+.csparam vddd_level={vddd}
+.csparam cycle={period}
+.csparam stop_time={t_stop}
+
 .control
-tran 10n {t_stop} 0 50n
-let half = {vddd} / 2
+tran 10n $&stop_time 0 50n
+let half = vddd_level / 2
 meas tran t0_reset when v(integrator_reset_logic)=half fall=1
 meas tran t0_signal when v(integrator_reset_logic)=half fall=2
 meas tran t_valid when v(valid)=half rise=1
-let t1_reset = t0_reset + 128 * {period}
-let t1_signal = t0_signal + 128 * {period}
-let t1_first_reset = t0_reset + {period}
-let t1_first_signal = t0_signal + {period}
-let t_code = t_valid + {period} / 2
+let t1_reset = t0_reset + 128 * cycle
+let t1_signal = t0_signal + 128 * cycle
+let t1_first_reset = t0_reset + cycle
+let t1_first_signal = t0_signal + cycle
+let t_code = t_valid + cycle / 2
 meas tran vcol_reset avg v(col) from=$&t0_reset to=$&t1_reset
 meas tran vcol_signal avg v(col) from=$&t0_signal to=$&t1_signal
 meas tran vcol_reset_first avg v(col) from=$&t0_reset to=$&t1_first_reset
@@ -77,8 +82,6 @@ meas tran b3 find v(c3) at=$&t_code
 meas tran b2 find v(c2) at=$&t_code
 meas tran b1 find v(c1) at=$&t_code
 meas tran b0 find v(c0) at=$&t_code
-let vdd_level = {vdd}
-let vddd_level = {vddd}
 echo "t0_reset = $&t0_reset"
 echo "t0_signal = $&t0_signal"
 echo "t_valid = $&t_valid"

@@ -1,12 +1,12 @@
 // Frame sequencer and up/down counter of the Beadle channel.
-// A frame is a reset-level phase R and a signal-level phase S of 132 clock cycles each: 4 reset
+// A frame is a reset-level phase R and a signal-level phase S of 144 clock cycles each: 16 reset
 // cycles, then 128 conversion cycles from edge t0. The counter adds the decision present at edges
 // t1..t129 of a phase (128 loop decisions and the residue taken at t128), up in R and down in S, so
 // the code n_R - n_S is the digitally double-sampled pixel value; its direction follows the phase
 // one edge late because the residue of a phase is registered after the phase boundary.
 module beadle_seq #(
   parameter int CONVERSION_CYCLES = 128,
-  parameter int RESET_CYCLES = 4
+  parameter int RESET_CYCLES = 16
 ) (
   input  logic              clk,
   input  logic              rst_n,

@@ -30,7 +30,7 @@ module logic_tb;
   always @(posedge clk) if (settled && rst_n) begin
     if (integrator_reset) reset_run++;
     else if (reset_run != 0) begin
-      if (reset_run != 3 && reset_run != 4) begin
+      if (reset_run != 15 && reset_run != 16) begin
         $display("FAIL: integrator reset held for %0d cycles", reset_run);
         failures++;
       end
@@ -94,7 +94,7 @@ module logic_tb;
   end
 
   initial begin
-    #(PERIOD * 264 * 40);
+    #(PERIOD * 288 * 40);
     $display("FAIL: time-out");
     $display("failures = %0d", failures + 1);
     $finish;

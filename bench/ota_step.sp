@@ -1,0 +1,83 @@
+Integrator OTA as a unity-gain differential follower, 50 mV step at three input common modes
+
+.option method=gear reltol=1e-4
+
+vsup vdd 0 {vdd}
+
+* one follower with its own bias stand-ins, cmfb and comparator input stand-in
+* The step sources sit in the feedback wires (outp to inn, outn to inp), so the settled
+* differential output is twice the step. shift sets the input CM against the output CM.
+.subckt follower vdd step shift=0
+istarven vdd nstarve 20n
+xrefn nstarve nstarve 0 0 sg13_lv_nmos w=0.5u l=5u ng=1 m=1
+istarvep pstarve 0 20n
+xrefp pstarve pstarve vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+xdut inp inn outp outn cmc nstarve pstarve vdd 0 fiota
+xcm outp outn cmc nstarve pstarve vdd 0 cmfb
+xcompp 0 outn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xcompn 0 outp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+efbn inn fbn step 0 -1
+vfbn fbn outp dc {shift}
+efbp inp fbp step 0 1
+vfbp fbp outn dc {shift}
+.ends follower
+
+* +-25 mV step, 20 ns edges, up at 40 us and down at 60 us
+vstep step 0 pwl(0 0 40u 0 40.02u 25m 60u 25m 60.02u 0)
+
+xlow vdd step follower shift=-0.11
+xmid vdd step follower shift=0
+xhigh vdd step follower shift=0.19
+
+* start the CL nodes at the CM and the C-element low, to skip a long start-up
+.ic v(xlow.xdut.clp)=0.45 v(xlow.xdut.cln)=0.45 v(xlow.xdut.q)=0
+.ic v(xmid.xdut.clp)=0.45 v(xmid.xdut.cln)=0.45 v(xmid.xdut.q)=0
+.ic v(xhigh.xdut.clp)=0.45 v(xhigh.xdut.cln)=0.45 v(xhigh.xdut.q)=0
+
+.save v(step) v(xlow.outp) v(xlow.outn) v(xmid.outp) v(xmid.outn) v(xhigh.outp) v(xhigh.outn)
+.save v(xlow.inp) v(xlow.inn) v(xmid.inp) v(xmid.inn) v(xhigh.inp) v(xhigh.inn)
+
+.control
+tran 2n 80u
+
+* overshoot of the differential output against its settled value, both edges
+let dout_xlow = v(xlow.outp) - v(xlow.outn)
+let dout_xmid = v(xmid.outp) - v(xmid.outn)
+let dout_xhigh = v(xhigh.outp) - v(xhigh.outn)
+let incm_xlow = (v(xlow.inp) + v(xlow.inn)) / 2
+let incm_xmid = (v(xmid.inp) + v(xmid.inn)) / 2
+let incm_xhigh = (v(xhigh.inp) + v(xhigh.inn)) / 2
+let worst = 0
+foreach case xlow xmid xhigh
+  let base = 1
+  let high = 1
+  let back = 1
+  let peak = 1
+  let dip = 1
+  let incm = 0
+  meas tran base avg dout_$case from=35u to=40u
+  meas tran high avg dout_$case from=55u to=60u
+  meas tran back avg dout_$case from=75u to=80u
+  meas tran peak max dout_$case from=40u to=60u
+  meas tran dip min dout_$case from=60u to=80u
+  meas tran incm avg incm_$case from=35u to=40u
+  let ovs = 1000
+  if abs(high - base) > 0.02
+    let ovs_up = 100 * (peak - high) / (high - base)
+    let ovs_dn = 100 * (back - dip) / (high - back)
+    let ovs = ovs_up
+    if ovs_dn > ovs_up
+      let ovs = ovs_dn
+    end
+  end
+  if ovs > worst
+    let worst = ovs
+  end
+  let step_mv = 1000 * (high - base)
+  echo "overshoot_pct_$case = $&ovs"
+  echo "step_mv_$case = $&step_mv"
+  echo "input_cm_v_$case = $&incm"
+end
+echo "overshoot_pct = $&worst"
+.endc
+.end

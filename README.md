@@ -1,0 +1,108 @@
+# Beadle
+
+Beadle is a column readout channel for an always-on CMOS vision sensor on IHP SG13G2. The pixel's
+source follower drives the column line, and a first-order continuous-time incremental delta-sigma
+converter turns the reset level and then the signal level into counts over 128 clock cycles each.
+An up/down counter subtracts the two counts, so the code is the digitally double-sampled pixel value.
+The integrator is a fully differential floating-inverter digital OTA (FI-DIGOTA) compensated by an
+isolation resistor, after "Digital OTA with Floating-Inverter Input Stage and Isolation
+Resistor-Based Frequency Compensation for Ultra-Low Power CT-ΣΔ Modulators" (Firouzkouhi and
+Crovetti, PRIME 2025), Sections II and IV. The channel runs from 0.9 V (0.81 to 0.99 V) at 500 kHz
+and aims at 1.2 uW.
+
+```
+          VPIX 1.2 V                 VDDA 0.81 to 0.99 V                               VDDD, VDDH 1.2 V
+             |
+  FD model--[pixel]--col--+------------------ integ_core -----------------+
+             |   C_col    |  rarray: Rin 3 Ru  sump  fiota: FIA, starved  |   comp: double   d --> dac
+         [colload]        |  VREF --Rin 3 Ru  sumn   chain, C-element,    |   tail, sampler  dout --> lvlup --> logic:
+                          |  dac: +-I_D into sump/sumn  pulsed output,    |                           sequencer,
+                          |                            CL, Riso -> outp/outn ------------->           up/down counter
+                          +-----------------------------------------------+      ^ clk
+  bias: 5T amp forces VREF on Rb (10 Ru) -> irefn irefp ncol nstarve pstarve   intcap: 2 x Cint 4 pF, T-switch reset <-- rst
+  cmfb: starved-inverter CM sensing of outp/outn -> cmc -> fiota
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs the machine's sign-off command `signoff` (see `signoff help`). It runs every
+bench of signoff/beadle.toml at the corners of the locked limits and holds each figure to the
+specification. Only a last line of `SIGNOFF PASS` is signed off. While rows are open the run ends
+`SIGNOFF OPEN`, and every open row stands in signoff/pending with its reason.
+
+## Use
+
+Two commands set everything up:
+
+| Command | What it does |
+|---|---|
+| `make` | types out the schematics, netlists them with xschem, builds the Verilator library for d_cosim and runs the channel bench at tt |
+| `make test` | unit tests of the measurement code, then `signoff run` on each configuration in signoff/, ending with a line `N passed, N failed` |
+
+Other targets: `make logic` (sequencer bench and reset test in Icarus), `make schematics`,
+`make netlists`, `make cosim`. `tools/sim BENCH tt` runs one block bench by hand.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| design/ | hand-written leaf cells (SPICE, one block a file, sizes explained beside the devices) and the levels above them, integ_core and channel |
+| xschem/ | xschem schematics of the leaf cells, typed out from design/ by tools/spice2sch.py |
+| rtl/ | sequencer and up/down counter, the d_cosim top, and their benches |
+| bench/ | ngspice benches, the channel command and its measurement code |
+| signoff/ | sign-off configuration, the locked limits and the open items |
+| doc/ | design notes of each block, the design review and the design failures |
+| tests/ | unit tests; tests/cases holds the project's own test inputs |
+
+## Blocks and ports
+
+| Cell | Ports | Contents |
+|---|---|---|
+| pixel | fd col rs vpix vss | source follower and long-channel row select (the FD and photodiode are a bench model) |
+| colload | col ncol vss | column current sink, 0.5 uA |
+| bias | vref rb irefn irefp ncol nstarve pstarve vdd vss | 5T amplifier, PMOS pass device onto Rb, 10 nA reference copies, column and starving bias, start-up |
+| rarray | vinp sump vinn sumn rb vss | Rin pair (3 Ru each) and Rb (10 Ru) with dummies |
+| dac | sump sumn d db irefn irefp vdd vddh vss | cascoded PMOS (VDDH) and NMOS units mirrored 1:5 from 10 nA references, steering switches and drivers |
+| fiota | inp inn outp outn cmc nstarve pstarve vdd vss | FIA input stage, starved inverter chain, C-element, pulsed output stage, CL, Riso |
+| cmfb | outp outn cmc nstarve pstarve vdd vss | starved-inverter CM sensing |
+| intcap | sump sumn outp outn rst nstarve pstarve vdd vss | 2 x Cint (cap_cmim, 4 pF) and T-switch resets with their drivers |
+| comp | inp inn clk d db nstarve pstarve vdd vss | double-tail comparator, delayed-edge D flip-flop sampler, clock buffer |
+| lvlup | a y vdd vddd vss | VDDA to VDDD level shifter for the decision |
+| integ_core | vinp vinn sump sumn outp outn cmc rb d db irefn irefp nstarve pstarve vdd vddh vss | fiota, rarray, dac |
+| channel | col vref clk rst dout vdd vddh vddd vss | the whole analog channel |
+
+The ports differ from the first plan in three places: fiota's inverting inputs are the summing
+nodes (inn of outp is sump), intcap and comp take the starving biases, and Cint is 4 pF a side.
+
+Polarities: Cint connects sump to outp and sumn to outn, so the integrator inverts. The decision d is
+1 when outn is above outp, and d = 1 steers the NMOS unit to sink from sump and the PMOS unit to
+source into sumn. The count rises with the column voltage, and the code is positive for a signal
+level below the reset level.
+
+## Logic
+
+The sequencer and counter (rtl/beadle_seq.sv) run at VDDD from the 500 kHz clock. A frame has a
+reset-level phase and a signal-level phase of 132 cycles each: 4 cycles of integrator reset
+(asserted in cycles 1 to 3, so that the residue decision of the previous phase is taken first),
+then 128 conversion cycles from edge t0. The pixel reset is asserted in cycles 0 and 1 of the reset
+phase and the transfer in cycle 1 of the signal phase. The counter adds the decision present at
+edges t1 to t129 of each phase, up in the reset phase and down in the signal phase, and its
+direction follows the phase one edge late. The code is valid for one cycle at the first edge of
+the next frame.
+
+| Output | Meaning |
+|---|---|
+| integrator_reset | resets both Cint, asserted in cycles 1 to 3 of a phase and during reset |
+| pixel_reset | resets the floating diffusion before the reset phase |
+| transfer | moves the charge to the floating diffusion in the signal phase |
+| row_select | selects the pixel row, asserted once out of reset |
+| phase | 0 in the reset phase, 1 in the signal phase |
+| code[8:0] | signed n_R - n_S |
+| valid | high for one cycle when code is new |
+
+For d_cosim the top rtl/beadle_cosim.sv has one input vector (clk, rst_n, decision) and one output
+vector, because vlnggen reorders scalar ports.
