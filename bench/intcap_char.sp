@@ -16,24 +16,25 @@ XMpref pstarve pstarve vddb vddb sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 Vrst rstsrc 0 pulse(0 {vddd} 4u 1n 1n 6u 40u)
 Rrst rstsrc rst 1k
 
-* cell under test, integrator nodes held by probe sources on a swept common mode
+* cell under test, integrator nodes held by probe sources on a swept common mode,
+* summing nodes 50 mV apart (well above the OTA's error) and outputs at a +-0.1 V state
 Vcm cmref 0 0.45
-Vsump sump cmref 0
-Vsumn sumn cmref 0
+Vsump sump cmref 0.025
+Vsumn sumn cmref -0.025
 Voutp outp cmref 0.1
 Voutn outn cmref -0.1
 Xdut sump sumn outp outn rst nstarve pstarve vdd 0 intcap
 
-* second cell held in reset for R_on, 2 mV across the switch
+* second cell held in reset for R_on, 2 mV across the summing-node path
 Rrston vddd rsthigh 1k
 Vronp ronsump cmref 0.001
-Vronq ronoutp cmref -0.001
-Vronn ronsumn cmref 0
+Vronn ronsumn cmref -0.001
+Vronq ronoutp cmref 0
 Vrono ronoutn cmref 0
 Xron ronsump ronsumn ronoutp ronoutn rsthigh nstarve pstarve vddr 0 intcap
 
 .option method=gear reltol=1e-4
-.save v(cmref) v(rst) v(xdut.rston) v(xdut.rstb) v(xdut.midp) v(xdut.vcm) i(vdd) i(vsump) i(vsumn) i(vronp)
+.save v(cmref) v(rst) v(xdut.rston) v(xdut.rstb) v(xdut.mids) v(xdut.vcm) i(vdd) i(vsump) i(vsumn) i(vronp)
 
 .control
 * leakage and R_on at 0.34, 0.45 and 0.64 V

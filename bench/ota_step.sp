@@ -61,8 +61,9 @@ foreach case xlow xmid xhigh
   meas tran peak max dout_$case from=40u to=60u
   meas tran dip min dout_$case from=60u to=80u
   meas tran incm avg incm_$case from=35u to=40u
+  * a step that does not settle within 5% of 50 mV gives no stability figure, so 1000 is printed
   let ovs = 1000
-  if abs(high - base) > 0.02
+  if abs(1000 * (high - base) - 50) < 2.5
     let ovs_up = 100 * (peak - high) / (high - base)
     let ovs_dn = 100 * (back - dip) / (high - back)
     let ovs = ovs_up

@@ -75,8 +75,9 @@ SR2 from a second reading of the plan.
      - Leakage of a plain reset switch across Cint at ff_hot adds 0.19 to 0.29 LSB at 90%, and a
        minimum transmission gate is far too slow at ss_cold.
      - serious
-     - T-switch resets with the middle node held at the output common mode, R_on Cint at most 0.3 us
-       at ss_cold.
+     - T-switch resets with the middle node held near the output common mode, R_on Cint at most
+       0.3 us at ss_cold. The switches run from sump to sumn and from outp to outn, so the reset
+       clears the differential charge and leaves the summing-node common mode in place.
      - intcap bench of R_on and leakage; channel bench at ff_hot and ss_cold
    * - DR10
      - The overshoot follower held the OTA input common mode at 0.45 V while the integrator runs at

@@ -86,9 +86,9 @@ level below the reset level.
 ## Logic
 
 The sequencer and counter (rtl/beadle_seq.sv) run at VDDD from the 500 kHz clock. A frame has a
-reset-level phase and a signal-level phase of 132 cycles each: 4 cycles of integrator reset
-(asserted in cycles 1 to 3, so that the residue decision of the previous phase is taken first),
-then 128 conversion cycles from edge t0. The pixel reset is asserted in cycles 0 and 1 of the reset
+reset-level phase and a signal-level phase of 144 cycles each (a frame of 288 cycles, 576 us):
+16 cycles of integrator reset (asserted in cycles 1 to 15, so that the residue decision of the
+previous phase is taken first), then 128 conversion cycles from edge t0. The pixel reset is asserted in cycles 0 and 1 of the reset
 phase and the transfer in cycle 1 of the signal phase. The counter adds the decision present at
 edges t1 to t129 of each phase, up in the reset phase and down in the signal phase, and its
 direction follows the phase one edge late. The code is valid for one cycle at the first edge of
@@ -96,7 +96,7 @@ the next frame.
 
 | Output | Meaning |
 |---|---|
-| integrator_reset | resets both Cint, asserted in cycles 1 to 3 of a phase and during reset |
+| integrator_reset | resets both Cint, asserted in cycles 1 to 15 of a phase and during reset |
 | pixel_reset | resets the floating diffusion before the reset phase |
 | transfer | moves the charge to the floating diffusion in the signal phase |
 | row_select | selects the pixel row, asserted once out of reset |

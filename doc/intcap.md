@@ -4,7 +4,7 @@
 
 The cell holds the two integrating capacitors and their reset switches. Each Cint is a cap_cmim of 51.6 um by 51.6 um, which is 4.0 pF at the kit's 1.5 fF/um2 (4.4 pF at cap_wcs). The top plate is on the summing node (sump, sumn) and the bottom plate on the OTA output, so the bottom-plate parasitic loads the low-impedance side. The two capacitors take 5330 um2.
 
-Each reset path is a T-switch, two transmission gates in series from the summing node to the output. While the reset is off, a small hold gate ties their middle node to vcm, so the outer gate on the summing node sees only the common-mode difference between the summing node and vcm, and the leakage that follows the integrator state goes into vcm instead of the summing node. The differential leakage is then below 0.02 pA at every corner. rst arrives at vddd level and drives two inverters at vdd (rstb, rston). A rst above vdd keeps the first inverter's PMOS off.
+Each reset path is a T-switch, two transmission gates in series, one from sump to sumn and one from outp to outn. Shorting the two summing nodes and the two outputs clears the differential charge of the capacitors and leaves their common-mode charge alone, so the summing nodes stay at (col + vref)/2 through the reset. A reset from each summing node to its own output would pull the summing nodes to the output common mode of 0.45 V instead, and the column load through Rin would then step at every phase start (see the channel note). While the reset is off, a small hold gate ties each middle node to vcm, so the outer gates see only the difference between their node and vcm. rst arrives at vddd level and drives two inverters at vdd (rstb, rston). A rst above vdd keeps the first inverter's PMOS off.
 
 R_on is worst at ss_cold near 0.39 V, where neither device of a gate is far above threshold at 0.81 V of gate drive. Each switch device is 30 um wide (ng=10, l=0.13u), and the PMOS wells sit on the middle node to remove their body effect, which lowers the resistance of a gate at 0.45 V about four times at ss_cold. The NMOS bodies stay at vss.
 
@@ -23,14 +23,14 @@ vcm comes from a self-biased inverter starved by copies of the nstarve and pstar
 
 ## Measured figures
 
-Figures are from the schematic with estimated wire loads, testbench intcap_char, hand runs with tools/sim at each corner. R_on is the resistance from sump to outp with 2 mV across, swept in 10 mV steps over a node voltage of 0.34 to 0.64 V, and R_on times Cint uses the nominal 4 pF. The leakage is the current into each summing node with the reset off and the outputs at +-0.1 V from it, over the same common-mode sweep. The driver current is the vdd average over a 40 us window holding one 6 us reset pulse.
+Figures are from the schematic with estimated wire loads, testbench intcap_char, hand runs with tools/sim. The tt column was run again on the present arrangement (summing node to summing node). The ss_cold and ff_hot columns come from the first arrangement (summing node to output), whose reset path holds the same two transmission gates, so R_on and the driver current carry over but the leakage does not. R_on is the resistance of the reset path with 2 mV across, swept in 10 mV steps over a node voltage of 0.34 to 0.64 V, and R_on times Cint uses the nominal 4 pF. In the present bench the leakage is the current into each summing node with the reset off, the summing nodes 50 mV apart and the outputs at +-0.1 V, over the same common-mode sweep. The driver current is the vdd average over a 40 us window holding one 6 us reset pulse.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | ron_kohm (worst over 0.34 to 0.64 V) | 1.81 | 55.9 | 0.36 |
 | ron_cint_us | 0.007 | 0.22 | 0.001 |
-| leak_pa (worst single summing node, mostly common mode) | 5.8 | 0.93 | 110 |
-| leak_diff_pa (part that follows the +-0.1 V state) | 0.0006 | 0.0009 | 0.014 |
+| leak_pa (worst single summing node, mostly common mode) | 6.4 | 0.93 (first arrangement) | 110 (first arrangement) |
+| leak_diff_pa (differential part; tt with 50 mV between the summing nodes) | 2.3 | 0.0009 (first arrangement, +-0.1 V state) | 0.014 (first arrangement, +-0.1 V state) |
 | idrv_na (drivers and vcm) | 24.9 | 13.6 | 28.6 |
 | vcm_v | 0.50 | 0.43 | 0.37 |
 
