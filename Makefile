@@ -8,7 +8,7 @@ COSIM := build/cosim/beadle_cosim.so
 RTL := rtl/beadle_seq.sv rtl/beadle_cosim.sv
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists schematics cosim channel test logic unit signoff clean
+.PHONY: all netlists schematics cosim channel test logic unit signoff flow clean
 
 all: netlists cosim channel
 
@@ -39,6 +39,9 @@ logic:
 	vvp -n build/logic/logic_tb
 	iverilog -g2012 -o build/logic/reset_tb rtl/beadle_seq.sv rtl/tb/reset_tb.sv
 	vvp -n build/logic/reset_tb
+
+flow:
+	sh bench/flow.sh
 
 unit:
 	$(PYTHON) -m pytest -q tests
