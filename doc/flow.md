@@ -42,7 +42,7 @@ Each corner is timed in a session of its own, with propagated clocks and the par
 | flow.setup_slack_ns | worst setup or recovery slack over both corners, derated |
 | flow.hold_slack_ns | worst hold or removal slack over both corners, derated |
 
-Note that the KLayout markers of the global density rules and of the 800 um window coverage rules (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d) are not counted. They are judged on the whole chip after its fill, and a block of 141 um square breaks them whatever is drawn in it. The script prints their count on its error output.
+Note that the KLayout markers of the global density rules and of the 800 um window coverage rules (AFil.g/g1, AFil.g2/g3, GFil.g, M1.j/k to M5.j/k, M1Fil.h/k to M5Fil.h/k, TM1.c/d, TM2.c/d) are not counted. They are judged on the whole chip after its fill, and a block of 141 um square breaks them whatever is drawn in it. The sign-off tool likewise runs the kit's density rules on a block only when asked. The script prints their count on its error output.
 
 The figures are refused (non-zero exit, no figure printed) when any input is missing or does not parse, when the detailed router's last count disagrees with its DRC report, when a timing log loaded another library, when check_setup reports anything, when a driven net has no parasitics, when the derate read back from write_sdc is not exactly 0.95 early and 1.05 late, or when the derate does not lower both worst slacks against a run without it.
 
