@@ -15,8 +15,8 @@ vcol col 0 0.32
 vref ref 0 0.5
 rcol col colr 10k
 rref ref refr 10k
-xrinp colr sump 0 rhigh w=0.5u l=925u m=1 b=0
-xrinn refr sumn 0 rhigh w=0.5u l=925u m=1 b=0
+xrinp colr sump 0 rhigh w=0.5u l=3705.9u m=1 b=0
+xrinn refr sumn 0 rhigh w=0.5u l=3705.9u m=1 b=0
 
 * integrating capacitors, 4 pF a side
 xcintp sump outp cap_cmim w=52u l=52u m=1
@@ -32,10 +32,10 @@ xcm outp outn cmc nstarve pstarve vddc 0 cmfb
 xcompp 0 outn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xcompn 0 outp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
-* DAC stand-in, 50 nA units with 20 ns edges, d = 1 in one period of five to balance the
-* 30 nA that Rin draws at this level. d = 1 sinks I_D from sump and sources it into sumn.
-idacp sump 0 pulse(-50n 50n 1.05u 20n 20n 1.98u 10u)
-idacn 0 sumn pulse(-50n 50n 1.05u 20n 20n 1.98u 10u)
+* DAC stand-in, 12.5 nA units with 20 ns edges, d = 1 in one period of five to balance the
+* 7.5 nA that Rin (12 MOhm) draws at this level. d = 1 sinks I_D from sump and sources it into sumn.
+idacp sump 0 pulse(-12.5n 12.5n 1.05u 20n 20n 1.98u 10u)
+idacn 0 sumn pulse(-12.5n 12.5n 1.05u 20n 20n 1.98u 10u)
 .ic v(xdut.clp)=0.45 v(xdut.cln)=0.45 v(xdut.q)=0 v(outp)=0.45 v(outn)=0.45
 
 .save v(vdd) v(sump) v(sumn) v(outp) v(outn) v(xdut.x1) v(xdut.z1) v(xdut.q) i(vmeasf) i(vmeasc)

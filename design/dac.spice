@@ -1,15 +1,21 @@
 * dac: one-bit cascoded current-steering DAC
 .subckt dac sump sumn d db irefn irefp vdd vddh vss
 
-* NMOS reference under its cascode-bias diode, both fed by irefn
-* cascode-bias diode, 2x weaker than a cascode, unit drain 0.17 V ff_hot to 0.29 V ss_cold
-XMncb irefn irefn nr vss sg13_lv_nmos w=0.5u l=10u ng=1 m=1
-* cascode for the reference, 6x the W/L of a unit cascode, so the reference drain comes within 25 mV of the unit drain
-XMnrc nr irefn nd vss sg13_lv_nmos w=3u l=5u ng=1 m=1
-* reference 10 nA at gm/Id 20
-XMnr nd nr vss vss sg13_lv_nmos w=0.5u l=40u ng=1 m=1
+* NMOS reference: a diode of four unit-device copies under a diode of four unit-cascode copies,
+* both fed by irefn. At the unit's current density the upper diode drops the unit cascode's Vgs,
+* so the unit drain nu sits at nr, the reference's own drain: the mirror sees equal Vds.
+* (A stacked cascode in triode left nd 67 mV below nu and the units 2.3% high.)
+XMncb1 irefn irefn nr vss sg13_lv_nmos w=1u l=10u ng=1 m=1
+XMncb2 irefn irefn nr vss sg13_lv_nmos w=1u l=10u ng=1 m=1
+XMncb3 irefn irefn nr vss sg13_lv_nmos w=1u l=10u ng=1 m=1
+XMncb4 irefn irefn nr vss sg13_lv_nmos w=1u l=10u ng=1 m=1
+* reference 10 nA, 2.5 nA a copy, deep in weak inversion
+XMnr1 nr nr vss vss sg13_lv_nmos w=0.5u l=40u ng=1 m=1
+XMnr2 nr nr vss vss sg13_lv_nmos w=0.5u l=40u ng=1 m=1
+XMnr3 nr nr vss vss sg13_lv_nmos w=0.5u l=40u ng=1 m=1
+XMnr4 nr nr vss vss sg13_lv_nmos w=0.5u l=40u ng=1 m=1
 
-* NMOS unit, 5 reference copies for 50 nA
+* NMOS unit, 5 copies against the reference's 4 for I_D = 12.5 nA
 XMnu1 nu nr vss vss sg13_lv_nmos w=0.5u l=40u ng=1 m=1
 XMnu2 nu nr vss vss sg13_lv_nmos w=0.5u l=40u ng=1 m=1
 XMnu3 nu nr vss vss sg13_lv_nmos w=0.5u l=40u ng=1 m=1
@@ -28,12 +34,19 @@ XMnsp sump gnp no vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XMnsn sumn gnn no vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 
 * PMOS reference on vddh, self-cascoded diode sunk by irefp
+* four copies of the unit's composite device, so a unit of five copies carries 12.5 nA
 * top 5x weaker than bottom
-XMprt irefp irefp pr vddh sg13_lv_pmos w=0.5u l=20u ng=1 m=1
-* bottom, composite L 24u for gm/Id near 16 at 10 nA
-XMprb pr irefp vddh vddh sg13_lv_pmos w=0.5u l=4u ng=1 m=1
+XMprt1 irefp irefp pr vddh sg13_lv_pmos w=0.5u l=20u ng=1 m=1
+XMprt2 irefp irefp pr vddh sg13_lv_pmos w=0.5u l=20u ng=1 m=1
+XMprt3 irefp irefp pr vddh sg13_lv_pmos w=0.5u l=20u ng=1 m=1
+XMprt4 irefp irefp pr vddh sg13_lv_pmos w=0.5u l=20u ng=1 m=1
+* bottom, composite L 24u, 2.5 nA a copy
+XMprb1 pr irefp vddh vddh sg13_lv_pmos w=0.5u l=4u ng=1 m=1
+XMprb2 pr irefp vddh vddh sg13_lv_pmos w=0.5u l=4u ng=1 m=1
+XMprb3 pr irefp vddh vddh sg13_lv_pmos w=0.5u l=4u ng=1 m=1
+XMprb4 pr irefp vddh vddh sg13_lv_pmos w=0.5u l=4u ng=1 m=1
 
-* PMOS unit, 5 reference copies for 50 nA
+* PMOS unit, 5 copies against the reference's 4 for I_D = 12.5 nA
 XMpub1 pu irefp vddh vddh sg13_lv_pmos w=0.5u l=4u ng=1 m=1
 XMpub2 pu irefp vddh vddh sg13_lv_pmos w=0.5u l=4u ng=1 m=1
 XMpub3 pu irefp vddh vddh sg13_lv_pmos w=0.5u l=4u ng=1 m=1
@@ -67,7 +80,6 @@ XMld hb ha vddh vddh sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
 
 * wire-load estimates
 Cnr nr vss 1f
-Cnd nd vss 1f
 Cnu nu vss 2f
 Cno no vss 2f
 Cpr pr vss 1f

@@ -14,12 +14,12 @@ and aims at 1.2 uW.
           VPIX 1.2 V                 VDDA 0.81 to 0.99 V                               VDDD, VDDH 1.2 V
              |
   FD model--[pixel]--col--+------------------ integ_core -----------------+
-             |   C_col    |  rarray: Rin 3 Ru  sump  fiota: FIA, starved  |   comp: double   d --> dac
-         [colload]        |  VREF --Rin 3 Ru  sumn   chain, C-element,    |   tail, sampler  dout --> lvlup --> logic:
+             |   C_col    | rarray: Rin 6 Ru   sump  fiota: FIA, starved  |   comp: double   d --> dac
+         [colload]        | VREF --Rin 6 Ru   sumn   chain, C-element,    |   tail, sampler  dout --> lvlup --> logic:
                           |  dac: +-I_D into sump/sumn  pulsed output,    |                           sequencer,
                           |                            CL, Riso -> outp/outn ------------->           up/down counter
                           +-----------------------------------------------+      ^ clk
-  bias: 5T amp forces VREF on Rb (10 Ru) -> irefn irefp ncol nstarve pstarve   intcap: 2 x Cint 4 pF, T-switch reset <-- rst
+  bias: 5T amp forces VREF on Rb  (5 Ru) -> irefn irefp ncol nstarve pstarve   intcap: 2 x Cint 4 pF, T-switch reset <-- rst
   cmfb: starved-inverter CM sensing of outp/outn -> cmc -> fiota
 ```
 
@@ -65,8 +65,8 @@ Other targets: `make logic` (sequencer bench and reset test in Icarus), `make sc
 | pixel | fd col rs vpix vss | source follower and long-channel row select (the FD and photodiode are a bench model) |
 | colload | col ncol vss | column current sink, 0.5 uA |
 | bias | vref rb irefn irefp ncol nstarve pstarve vdd vss | 5T amplifier, PMOS pass device onto Rb, 10 nA reference copies, column and starving bias, start-up |
-| rarray | vinp sump vinn sumn rb vss | Rin pair (3 Ru each) and Rb (10 Ru) with dummies |
-| dac | sump sumn d db irefn irefp vdd vddh vss | cascoded PMOS (VDDH) and NMOS units mirrored 1:5 from 10 nA references, steering switches and drivers |
+| rarray | vinp sump vinn sumn rb vss | Rin pair (6 Ru each, 12 MOhm) and Rb (5 Ru, 10 MOhm) from a 2 MOhm unit, with dummies |
+| dac | sump sumn d db irefn irefp vdd vddh vss | cascoded PMOS (VDDH) and NMOS units of 12.5 nA, mirrored 5:4 from 10 nA references, steering switches and drivers |
 | fiota | inp inn outp outn cmc nstarve pstarve vdd vss | FIA input stage, starved inverter chain, C-element, pulsed output stage, CL, Riso |
 | cmfb | outp outn cmc nstarve pstarve vdd vss | starved-inverter CM sensing |
 | intcap | sump sumn outp outn rst nstarve pstarve vdd vss | 2 x Cint (cap_cmim, 4 pF) and T-switch resets with their drivers |
@@ -77,6 +77,9 @@ Other targets: `make logic` (sequencer bench and reset test in Icarus), `make sc
 
 The ports differ from the first plan in three places: fiota's inverting inputs are the summing
 nodes (inn of outp is sump), intcap and comp take the starving biases, and Cint is 4 pF a side.
+The signal currents are a quarter of the plan's: Rin is 12 MOhm and I_D is 12.5 nA, so the span
+4 I_D Rin is still 600 mV, and the OTA carries at most about 50 nA, inside its linear range (see
+the channel note).
 
 Polarities: Cint connects sump to outp and sumn to outn, so the integrator inverts. The decision d is
 1 when outn is above outp, and d = 1 steers the NMOS unit to sink from sump and the PMOS unit to

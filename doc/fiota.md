@@ -22,7 +22,7 @@ A common-mode current is added at both CL nodes. A fixed 10 nA sink on each side
 | Input PMOS | w=4u l=0.13u, bulk on tp | subthreshold at 20 nA with tp below vdd at a 0.64 V input (tt) |
 | Input NMOS | w=1u l=0.13u | 20 nA at a 0.34 V input at ss_cold |
 | Keep-alive devices | 10 nA, gates on pstarve and nstarve | they take tail current only when the input pair is cut off |
-| I_on | 13 x 20 nA = 260 nA | I_in,max·(1 + CL/Cint) = 100 nA x (1 + 4.06/4) = 201 nA, 29% margin |
+| I_on | 13 x 20 nA = 260 nA | the average output current is at most about 100 nA (fiota_gm), so I_in,max·(1 + CL/Cint) = 25 nA x (1 + 4.06/4) = 50 nA keeps the stage near its linear range |
 | CL | 4.06 pF a side (cap_cmim 52 x 52 um) | I_on·t_d/CL = 260 nA x 97 ns / 4.06 pF = 6.2 mV at tt, below 7.5 mV |
 | Riso | 201 kOhm (rhigh 0.5 x 62 um) | 1/(2π·Riso·CL) = 196 kHz, at the follower crossover G/(2π·CL) |
 
@@ -57,6 +57,16 @@ In the integrator the summing node on the outp side (sump) goes to inn and sumn 
 Every figure comes from the schematic, with the bench's 20 nA starve references, in runs ota_step_tt, ota_step_ss_cold, ota_step_ff_hot, fiota_char_tt, fiota_char_ss_cold and fiota_char_ff_hot. In fiota_char the DAC stand-in pattern (d = 1 in one period of five) balances the input only at tt, so the integrator state drifts slowly at the other corners. The follower step has 20 ns edges.
 
 The input CMs differ from 0.34, 0.45 and 0.64 V because the bench shifts the feedback wires by fixed amounts from a 0.45 V output CM, and the output CM settles at 0.434 V (tt), 0.37 V (ss_cold) and 0.57 V (ff_hot).
+
+## Static transfer (fiota_gm)
+
+The bench fiota_gm holds both outputs at 0.45 V and steps the differential input in 8 us steps about a 0.5 V common mode. The average output current (half the difference of the two output currents) is, at tt (run fiota_gm_tt, schematic):
+
+| vd, mV | -60 | -40 | -20 | -10 | 0 | 10 | 20 | 40 | 60 |
+|---|---|---|---|---|---|---|---|---|---|
+| idiff, nA | -100.4 | -78.1 | -51.5 | -29.2 | 0.2 | 29.3 | 51.0 | 77.2 | 91.9 |
+
+The small-signal G is 2.9 uS, it falls to 2.5 uS at 20 mV and to 1.5 uS at 60 mV, and the stage cannot give much more than 100 nA on average: the skew of the input stage saturates at a fraction of the oscillation period, so the average is well below I_on. Every current that the integrator asks for must stay well inside this curve, or the summing-node error no longer averages to zero over a phase and the transfer compresses (see the channel note).
 
 ## Open issues
 
