@@ -16,7 +16,7 @@ Rref vrefs vref 10k
 * bias with its Rb, current probe in the rb wire
 Xbias vref rbb irefn irefp ncol nstarve pstarve vdd 0 bias
 Vib rbb rb 0
-Xr vref vref vref vref rb 0 rarray
+Xr vref vref vref vref rb 0 vdd vdd 0 rarray
 
 * loads: dac with d = 1, a column with its pixel at reset level
 Xdac sump sumn d db irefn irefp vdd vddh 0 dac

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs the channel's three one-frame decks (10, 50 and 90% of a 400 mV swing) in parallel."""
+"""Runs the channel's one-frame decks (by default 10, 50 and 90% of a 400 mV swing) in parallel."""
 import argparse
 import os
 import subprocess
@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import channel_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = {10: 0.04, 50: 0.20, 90: 0.36}
+FULL_SWING = 0.4
 RELEASE = 30e-6
 FRAME_CYCLES = 288
 
@@ -55,7 +55,7 @@ vvref vref 0 0.5
 vfd fd 0 1.2
 xpixel fd col rs vpix 0 pixel
 xbias vref rb irefn irefp ncol nstarve pstarve vdd 0 bias
-xrarray col sump vref sumn rb 0 rarray
+xrarray col sump vref sumn rb 0 vdd vdd 0 rarray
 vsump sump 0 0.45
 vsumn sumn 0 0.45
 xcolload col ncol 0 colload
@@ -86,22 +86,38 @@ wrdata transfer.txt v(col)
     return reset, steps
 
 
+def parse_levels(text):
+    """Target swing in volts for each percentage of a comma-separated list."""
+    try:
+        percents = [int(item) for item in text.split(",")]
+    except ValueError:
+        raise ValueError(f"--levels takes whole percentages, not {text!r}") from None
+    if len(set(percents)) != len(percents) or not all(0 < percent <= 100 for percent in percents):
+        raise ValueError(f"--levels takes distinct percentages from 1 to 100, not {text!r}")
+    return {percent: percent / 100 * FULL_SWING for percent in percents}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--clock", type=float, default=500e3)
+    parser.add_argument("--levels", default="10,50,90", help="percentages of a 400 mV swing")
     args = parser.parse_args()
+    try:
+        levels = parse_levels(args.levels)
+    except ValueError as error:
+        raise SystemExit(str(error))
     period = 1 / args.clock
     base = Path(os.environ["SIGNOFF_DIR"])
     cosim = ROOT / "build/cosim/beadle_cosim.so"
     if not cosim.exists():
         raise SystemExit(f"missing {cosim}: run make cosim")
 
-    reset, steps = pixel_levels(base, LEVELS)
+    reset, steps = pixel_levels(base, levels)
     print(f"pixel_reset_v = {reset:.5f}")
 
     frame = (ROOT / "bench/channel_frame.sp").read_text().split("\n", 1)[1]
     processes = {}
-    for percent in LEVELS:
+    for percent in levels:
         deck = header(f"Beadle channel frame at {percent}%") + "\n".join([
             f".param period={period:.6e} t_release={RELEASE:.6e}",
             f".param t_stop={RELEASE + (FRAME_CYCLES + 3) * period:.6e} fd_step={steps[percent]:.6f}",
@@ -118,7 +134,7 @@ def main():
             failed.append(f"level {percent}%: ngspice exit {code}")
             continue
         try:
-            frames[percent] = channel_figures.frame(channel_figures.parse(log), LEVELS[percent])
+            frames[percent] = channel_figures.frame(channel_figures.parse(log), levels[percent])
         except channel_figures.MeasurementError as error:
             failed.append(f"level {percent}%: {error}")
             continue

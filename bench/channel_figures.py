@@ -79,7 +79,7 @@ def frame(record, swing_target):
 
 
 def combine(frames):
-    """Channel figures from the frames of the 10, 50 and 90% levels, keyed by percent."""
+    """Channel figures from the frames of each level, keyed by percent."""
     figures = {}
     for percent, result in sorted(frames.items()):
         if "error_lsb" in result:

@@ -12,7 +12,7 @@ Rref vrefs vref 10k
 
 * bias and its Rb make irefn and irefp
 Xbias vref rb irefn irefp ncol nstarve pstarve vdd 0 bias
-Xr vref vref vref vref rb 0 rarray
+Xr vref vref vref vref rb 0 vdd vdd 0 rarray
 
 * decision from inverters driven with 1 ns edges, d rises at 150 us and falls at 160 us
 Vdin din 0 PWL(0 {vdd} 150u {vdd} 150.001u 0 160u 0 160.001u {vdd})

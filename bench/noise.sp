@@ -22,7 +22,7 @@ Ccol col 0 2p
 Xload col ncol 0 colload
 
 * input resistors and DAC units into summing nodes held at a virtual ground of 0.6 V
-Xr col sump vref sumn rb 0 rarray
+Xr col sump vref sumn rb 0 vdd vdd 0 rarray
 Xdac sump sumn d db irefn irefp vdd vddh 0 dac
 Rd vdd d 1k
 Rdb db 0 1k

@@ -15,7 +15,7 @@ Rref vrefs vref 10k
 
 * bias, Rb and the input resistors, summing nodes joined as the balanced loop holds them
 Xbias vref rb irefn irefp ncol nstarve pstarve vdd 0 bias
-Xr col sum vref sum rb 0 rarray
+Xr col sum vref sum rb 0 vdd vdd 0 rarray
 Xdac sum sum d db irefn irefp vdd vddh 0 dac
 Rd d 0 1k
 Rdb vdd db 1k

@@ -16,11 +16,11 @@ Rref vrefs vref 10k
 * bias with its Rb, current probe in the rb wire
 Xbias vref rbb irefn irefp ncol nstarve pstarve vdd 0 bias
 Vib rbb rb 0
-Xr vref vref vref vref rb 0 rarray
+Xr vref vref vref vref rb 0 vdd vdd 0 rarray
 
 * second Rb held at 0.5 V, to measure Rb in this run
 Vrm rbm 0 0.5
-Xrm 0 0 0 0 rbm 0 rarray
+Xrm 0 0 0 0 rbm 0 vdd vdd 0 rarray
 
 * loads: dac with d = 1, a column with its pixel at reset level
 Xdac sump sumn d db irefn irefp vdd vddh 0 dac

@@ -1,5 +1,5 @@
 * intcap
-.subckt intcap sump sumn outp outn rst nstarve pstarve vdd vss
+.subckt intcap sump sumn outp outn rst rston rstb nstarve pstarve vdd vss
 
 * integrating capacitors
 * 51.6 um square at 1.5 fF/um2 gives 4.0 pF

@@ -109,12 +109,15 @@ SR2 from a second reading of the plan.
      - serious
      - The reset-level window is 0.615 to 0.785 V at every corner, and the follower is sized to sit
        inside it.
-     - reset-level check of the channel bench; a 100% swing run at the corner with the lowest
-       reset level is listed as open
+     - reset-level check of the channel bench; the channel_full bench, a 100% swing at ff_hot
+       (the corner with the lowest reset level), held by the project's row full_swing
    * - SR2
      - With Cint = 2 pF the OTA output must carry I_in (1 + C_L / Cint), 160 nA at tt and 90%,
        against 150 nA, while the overshoot rule limits I_on / C_L at ss_cold, so no choice of
        I_on and C_L meets both.
      - serious
-     - Cint is 4 pF a side, and I_on, C_L and R_iso are sized together against both rules.
-     - ota_step bench at every corner; channel bench codes at 90%
+     - Cint is 4 pF a side, and I_on, C_L and R_iso are sized together against both rules. The
+       pulsed stage gives on average at most about 100 nA, well below I_on, so the signal currents
+       are a quarter of the plan's (Rin 12 MOhm, I_D 12.5 nA) and the OTA carries at most about
+       50 nA.
+     - ota_step bench at every corner; fiota_gm bench; channel bench codes at 10, 50 and 90%

@@ -10,10 +10,12 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=sumn sim_pinnumber=2}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=outp sim_pinnumber=3}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=outn sim_pinnumber=4}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=rst sim_pinnumber=5}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=nstarve sim_pinnumber=6}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=pstarve sim_pinnumber=7}
-C {iopin.sym} -200 280 0 0 {name=p8 lab=vdd sim_pinnumber=8}
-C {iopin.sym} -200 320 0 0 {name=p9 lab=vss sim_pinnumber=9}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=rston sim_pinnumber=6}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=rstb sim_pinnumber=7}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=nstarve sim_pinnumber=8}
+C {iopin.sym} -200 320 0 0 {name=p9 lab=pstarve sim_pinnumber=9}
+C {iopin.sym} -200 360 0 0 {name=p10 lab=vdd sim_pinnumber=10}
+C {iopin.sym} -200 400 0 0 {name=p11 lab=vss sim_pinnumber=11}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cintp
 w=51.6u
 l=51.6u

@@ -10,7 +10,10 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=sump sim_pinnumber=2}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=vinn sim_pinnumber=3}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=sumn sim_pinnumber=4}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=rb sim_pinnumber=5}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=vss sim_pinnumber=6}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=rston sim_pinnumber=6}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=rstb sim_pinnumber=7}
+C {iopin.sym} -200 280 0 0 {name=p8 lab=vdd sim_pinnumber=8}
+C {iopin.sym} -200 320 0 0 {name=p9 lab=vss sim_pinnumber=9}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RD0
 w=0.5u
 l=617.6u
@@ -202,74 +205,119 @@ model=rhigh
 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 0 {name=l_RD18_0_-30 lab=vss}
 C {lab_pin.sym} 0 810 0 0 {name=l_RD18_0_30 lab=vss}
-C {capa.sym} 420 780 0 0 {name=Cp1
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 780 0 0 {name=Mbpn
+w=0.5u
+l=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 440 750 0 0 {name=l_Mbpn_20_-30 lab=vinp}
+C {lab_pin.sym} 400 780 0 0 {name=l_Mbpn_-20_0 lab=rston}
+C {lab_pin.sym} 440 810 0 0 {name=l_Mbpn_20_30 lab=p5}
+C {lab_pin.sym} 440 780 0 0 {name=l_Mbpn_20_0 lab=vss}
+T {reset bypass of five of the six Rin units on each side While the integrator is reset, Rin is one unit (2 MOhm), so the summing-node common mode follows a column step with Ru Cint = 8 us instead of 48 us. Both sides are bypassed, so the common mode that the reset leaves is the one of conversion, (vinp + vinn)/2, and the column does not drift after it. l = 2 um keeps the off leakage in the fA range against 8 nA of signal at ff_hot} 460 705 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 780 0 0 {name=Mbpp
+w=0.5u
+l=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 860 810 0 0 {name=l_Mbpp_20_30 lab=vinp}
+C {lab_pin.sym} 820 780 0 0 {name=l_Mbpp_-20_0 lab=rstb}
+C {lab_pin.sym} 860 750 0 0 {name=l_Mbpp_20_-30 lab=p5}
+C {lab_pin.sym} 860 780 0 0 {name=l_Mbpp_20_0 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 780 0 0 {name=Mbnn
+w=0.5u
+l=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1280 750 0 0 {name=l_Mbnn_20_-30 lab=vinn}
+C {lab_pin.sym} 1240 780 0 0 {name=l_Mbnn_-20_0 lab=rston}
+C {lab_pin.sym} 1280 810 0 0 {name=l_Mbnn_20_30 lab=n5}
+C {lab_pin.sym} 1280 780 0 0 {name=l_Mbnn_20_0 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=Mbnp
+w=0.5u
+l=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1700 810 0 0 {name=l_Mbnp_20_30 lab=vinn}
+C {lab_pin.sym} 1660 780 0 0 {name=l_Mbnp_-20_0 lab=rstb}
+C {lab_pin.sym} 1700 750 0 0 {name=l_Mbnp_20_-30 lab=n5}
+C {lab_pin.sym} 1700 780 0 0 {name=l_Mbnp_20_0 lab=vdd}
+C {capa.sym} 2100 780 0 0 {name=Cp1
 value=2f
 m=1}
-C {lab_pin.sym} 420 750 0 0 {name=l_Cp1_0_-30 lab=p1}
-C {lab_pin.sym} 420 810 0 0 {name=l_Cp1_0_30 lab=vss}
-T {wire-load estimates} 460 705 0 0 0.18 0.18 {}
-C {capa.sym} 840 780 0 0 {name=Cp2
+C {lab_pin.sym} 2100 750 0 0 {name=l_Cp1_0_-30 lab=p1}
+C {lab_pin.sym} 2100 810 0 0 {name=l_Cp1_0_30 lab=vss}
+T {wire-load estimates} 2140 705 0 0 0.18 0.18 {}
+C {capa.sym} 0 1040 0 0 {name=Cp2
 value=2f
 m=1}
-C {lab_pin.sym} 840 750 0 0 {name=l_Cp2_0_-30 lab=p2}
-C {lab_pin.sym} 840 810 0 0 {name=l_Cp2_0_30 lab=vss}
-C {capa.sym} 1260 780 0 0 {name=Cp3
+C {lab_pin.sym} 0 1010 0 0 {name=l_Cp2_0_-30 lab=p2}
+C {lab_pin.sym} 0 1070 0 0 {name=l_Cp2_0_30 lab=vss}
+C {capa.sym} 420 1040 0 0 {name=Cp3
 value=2f
 m=1}
-C {lab_pin.sym} 1260 750 0 0 {name=l_Cp3_0_-30 lab=p3}
-C {lab_pin.sym} 1260 810 0 0 {name=l_Cp3_0_30 lab=vss}
-C {capa.sym} 1680 780 0 0 {name=Cp4
+C {lab_pin.sym} 420 1010 0 0 {name=l_Cp3_0_-30 lab=p3}
+C {lab_pin.sym} 420 1070 0 0 {name=l_Cp3_0_30 lab=vss}
+C {capa.sym} 840 1040 0 0 {name=Cp4
 value=2f
 m=1}
-C {lab_pin.sym} 1680 750 0 0 {name=l_Cp4_0_-30 lab=p4}
-C {lab_pin.sym} 1680 810 0 0 {name=l_Cp4_0_30 lab=vss}
-C {capa.sym} 2100 780 0 0 {name=Cp5
+C {lab_pin.sym} 840 1010 0 0 {name=l_Cp4_0_-30 lab=p4}
+C {lab_pin.sym} 840 1070 0 0 {name=l_Cp4_0_30 lab=vss}
+C {capa.sym} 1260 1040 0 0 {name=Cp5
 value=2f
 m=1}
-C {lab_pin.sym} 2100 750 0 0 {name=l_Cp5_0_-30 lab=p5}
-C {lab_pin.sym} 2100 810 0 0 {name=l_Cp5_0_30 lab=vss}
-C {capa.sym} 0 1040 0 0 {name=Cn1
+C {lab_pin.sym} 1260 1010 0 0 {name=l_Cp5_0_-30 lab=p5}
+C {lab_pin.sym} 1260 1070 0 0 {name=l_Cp5_0_30 lab=vss}
+C {capa.sym} 1680 1040 0 0 {name=Cn1
 value=2f
 m=1}
-C {lab_pin.sym} 0 1010 0 0 {name=l_Cn1_0_-30 lab=n1}
-C {lab_pin.sym} 0 1070 0 0 {name=l_Cn1_0_30 lab=vss}
-C {capa.sym} 420 1040 0 0 {name=Cn2
+C {lab_pin.sym} 1680 1010 0 0 {name=l_Cn1_0_-30 lab=n1}
+C {lab_pin.sym} 1680 1070 0 0 {name=l_Cn1_0_30 lab=vss}
+C {capa.sym} 2100 1040 0 0 {name=Cn2
 value=2f
 m=1}
-C {lab_pin.sym} 420 1010 0 0 {name=l_Cn2_0_-30 lab=n2}
-C {lab_pin.sym} 420 1070 0 0 {name=l_Cn2_0_30 lab=vss}
-C {capa.sym} 840 1040 0 0 {name=Cn3
+C {lab_pin.sym} 2100 1010 0 0 {name=l_Cn2_0_-30 lab=n2}
+C {lab_pin.sym} 2100 1070 0 0 {name=l_Cn2_0_30 lab=vss}
+C {capa.sym} 0 1300 0 0 {name=Cn3
 value=2f
 m=1}
-C {lab_pin.sym} 840 1010 0 0 {name=l_Cn3_0_-30 lab=n3}
-C {lab_pin.sym} 840 1070 0 0 {name=l_Cn3_0_30 lab=vss}
-C {capa.sym} 1260 1040 0 0 {name=Cn4
+C {lab_pin.sym} 0 1270 0 0 {name=l_Cn3_0_-30 lab=n3}
+C {lab_pin.sym} 0 1330 0 0 {name=l_Cn3_0_30 lab=vss}
+C {capa.sym} 420 1300 0 0 {name=Cn4
 value=2f
 m=1}
-C {lab_pin.sym} 1260 1010 0 0 {name=l_Cn4_0_-30 lab=n4}
-C {lab_pin.sym} 1260 1070 0 0 {name=l_Cn4_0_30 lab=vss}
-C {capa.sym} 1680 1040 0 0 {name=Cn5
+C {lab_pin.sym} 420 1270 0 0 {name=l_Cn4_0_-30 lab=n4}
+C {lab_pin.sym} 420 1330 0 0 {name=l_Cn4_0_30 lab=vss}
+C {capa.sym} 840 1300 0 0 {name=Cn5
 value=2f
 m=1}
-C {lab_pin.sym} 1680 1010 0 0 {name=l_Cn5_0_-30 lab=n5}
-C {lab_pin.sym} 1680 1070 0 0 {name=l_Cn5_0_30 lab=vss}
-C {capa.sym} 2100 1040 0 0 {name=Cb1
+C {lab_pin.sym} 840 1270 0 0 {name=l_Cn5_0_-30 lab=n5}
+C {lab_pin.sym} 840 1330 0 0 {name=l_Cn5_0_30 lab=vss}
+C {capa.sym} 1260 1300 0 0 {name=Cb1
 value=2f
 m=1}
-C {lab_pin.sym} 2100 1010 0 0 {name=l_Cb1_0_-30 lab=b1}
-C {lab_pin.sym} 2100 1070 0 0 {name=l_Cb1_0_30 lab=vss}
-C {capa.sym} 0 1300 0 0 {name=Cb2
+C {lab_pin.sym} 1260 1270 0 0 {name=l_Cb1_0_-30 lab=b1}
+C {lab_pin.sym} 1260 1330 0 0 {name=l_Cb1_0_30 lab=vss}
+C {capa.sym} 1680 1300 0 0 {name=Cb2
 value=2f
 m=1}
-C {lab_pin.sym} 0 1270 0 0 {name=l_Cb2_0_-30 lab=b2}
-C {lab_pin.sym} 0 1330 0 0 {name=l_Cb2_0_30 lab=vss}
-C {capa.sym} 420 1300 0 0 {name=Cb3
+C {lab_pin.sym} 1680 1270 0 0 {name=l_Cb2_0_-30 lab=b2}
+C {lab_pin.sym} 1680 1330 0 0 {name=l_Cb2_0_30 lab=vss}
+C {capa.sym} 2100 1300 0 0 {name=Cb3
 value=2f
 m=1}
-C {lab_pin.sym} 420 1270 0 0 {name=l_Cb3_0_-30 lab=b3}
-C {lab_pin.sym} 420 1330 0 0 {name=l_Cb3_0_30 lab=vss}
-C {capa.sym} 840 1300 0 0 {name=Cb4
+C {lab_pin.sym} 2100 1270 0 0 {name=l_Cb3_0_-30 lab=b3}
+C {lab_pin.sym} 2100 1330 0 0 {name=l_Cb3_0_30 lab=vss}
+C {capa.sym} 0 1560 0 0 {name=Cb4
 value=2f
 m=1}
-C {lab_pin.sym} 840 1270 0 0 {name=l_Cb4_0_-30 lab=b4}
-C {lab_pin.sym} 840 1330 0 0 {name=l_Cb4_0_30 lab=vss}
+C {lab_pin.sym} 0 1530 0 0 {name=l_Cb4_0_-30 lab=b4}
+C {lab_pin.sym} 0 1590 0 0 {name=l_Cb4_0_30 lab=vss}

@@ -65,18 +65,19 @@ Other targets: `make logic` (sequencer bench and reset test in Icarus), `make sc
 | pixel | fd col rs vpix vss | source follower and long-channel row select (the FD and photodiode are a bench model) |
 | colload | col ncol vss | column current sink, 0.5 uA |
 | bias | vref rb irefn irefp ncol nstarve pstarve vdd vss | 5T amplifier, PMOS pass device onto Rb, 10 nA reference copies, column and starving bias, start-up |
-| rarray | vinp sump vinn sumn rb vss | Rin pair (6 Ru each, 12 MOhm) and Rb (5 Ru, 10 MOhm) from a 2 MOhm unit, with dummies |
+| rarray | vinp sump vinn sumn rb rston rstb vdd vss | Rin pair (6 Ru each, 12 MOhm) and Rb (5 Ru, 10 MOhm) from a 2 MOhm unit, with dummies, and the reset bypass of five Rin units a side |
 | dac | sump sumn d db irefn irefp vdd vddh vss | cascoded PMOS (VDDH) and NMOS units of 12.5 nA, mirrored 5:4 from 10 nA references, steering switches and drivers |
 | fiota | inp inn outp outn cmc nstarve pstarve vdd vss | FIA input stage, starved inverter chain, C-element, pulsed output stage, CL, Riso |
 | cmfb | outp outn cmc nstarve pstarve vdd vss | starved-inverter CM sensing |
-| intcap | sump sumn outp outn rst nstarve pstarve vdd vss | 2 x Cint (cap_cmim, 4 pF) and T-switch resets with their drivers |
+| intcap | sump sumn outp outn rst rston rstb nstarve pstarve vdd vss | 2 x Cint (cap_cmim, 4 pF) and T-switch resets with their drivers, which also drive rarray's bypass (rston, rstb) |
 | comp | inp inn clk d db nstarve pstarve vdd vss | double-tail comparator, delayed-edge D flip-flop sampler, clock buffer |
 | lvlup | a y vdd vddd vss | VDDA to VDDD level shifter for the decision |
-| integ_core | vinp vinn sump sumn outp outn cmc rb d db irefn irefp nstarve pstarve vdd vddh vss | fiota, rarray, dac |
+| integ_core | vinp vinn sump sumn outp outn cmc rb d db irefn irefp nstarve pstarve rston rstb vdd vddh vss | fiota, rarray, dac |
 | channel | col vref clk rst dout vdd vddh vddd vss | the whole analog channel |
 
 The ports differ from the first plan in three places: fiota's inverting inputs are the summing
 nodes (inn of outp is sump), intcap and comp take the starving biases, and Cint is 4 pF a side.
+rarray and intcap have two more ports, for a bypass of Rin during the integrator reset.
 The signal currents are a quarter of the plan's: Rin is 12 MOhm and I_D is 12.5 nA, so the span
 4 I_D Rin is still 600 mV, and the OTA carries at most about 50 nA, inside its linear range (see
 the channel note).

@@ -17,6 +17,10 @@ conversion windows, divided by 4.6875 mV. No code error is printed when the swin
 off its target, when the reset level is outside 0.615 to 0.785 V, or when the first cycle of a
 window is more than 1 mV from the window average.
 
+The same command with `--levels 100` runs one frame at the full 400 mV swing. The configuration
+runs it as the bench channel_full at ff_hot, the corner with the lowest column reset level, where a
+full swing comes closest to the lower end of the span (VREF − 300 mV = 0.20 V).
+
 ## Results
 
 RESULTS_CHANNEL
@@ -39,17 +43,27 @@ column step the summing-node common mode still has to follow the column through 
 constant. The reset phase was lengthened from 4 to 16 cycles (32 us, about 2.7 time constants), so
 a phase now takes 144 cycles and a frame 288 cycles (576 us).
 
-**Gain about 5% low at tt.** With Cint at 4 pF and I_on at 260 nA, the codes at tt were 8, 41 and
-75 for ideal codes of 8.5, 43.7 and 79.0 (run of the channel bench before the reset phase was
-lengthened, so no error figure was printed). Counting the decisions of each phase from the
-waveforms gives n_R = 105 against 128 u_R = 106.6, and n_S = 30 against 27.6 at 90%, so the
-transfer is compressed towards mid-scale by about 5%. The DAC units carry 49.98 and 50.2 nA
-(dac_glitch bench) and Rin and Rb come from one unit, so the ratio that sets the span is right.
-The summing-node error of the OTA reaches 77 mV at the DAC edges (fiota_char bench), and the cause
-is not pinned down yet. Doubling I_on to 520 nA put the follower's overshoot at ss_cold to 42% and
-stopped the channel transient at 262.6 us with 'timestep too small' at tt, so I_on is back at
-260 nA. The candidates left are the OTA's input offset moving with the summing-node common mode,
-which follows the column, and its limited transconductance (about 5 uS) at the DAC edges.
+**Gain about 5% low at tt.** With Cint at 4 pF, I_on at 260 nA, Rin at 3 MOhm and I_D at 50 nA,
+the codes at tt were 8, 42 and 75 for ideal codes of 8.7, 43.9 and 79.2 (full sign-off run of the
+first cut with 16 reset cycles, schematic). The transfer was compressed towards mid-scale by about
+5%, while the span 4 I_D Rin was right (601 mV at tt in an operating-point deck of bias, rarray and
+dac). The cause is the OTA's static transfer (fiota_gm bench): its average output current is linear
+only to about 30 nA (G = 2.9 uS) and saturates near 100 nA, because the skew of the input stage
+saturates at a fraction of the oscillation period, and I_on is only the peak. During the rare DAC
+state at a 0.7 V column the OTA must carry (I_in + I_D)(1 + CL/Cint), about 170 nA. The summing-node
+error then no longer averages to zero over a phase, and it grows with the input. A modulator deck
+with the column held at 0.70 V counted 210 decisions of 256 against 213.3 to 214.3.
+
+We cut every signal current by four: Rin is 12 MOhm (six 2 MOhm units) and I_D is 12.5 nA, so the
+span stays 600 mV and the OTA carries at most about 50 nA. The same deck then counted 213. Doubling
+I_on instead (520 nA) had put the follower's overshoot at ss_cold at 42% and stopped the channel
+transient at 262.6 us with 'timestep too small', because the overshoot rule ties I_on to CL and
+the delay.
+
+**Column drift after the reset.** With Rin at 12 MOhm the summing-node common mode would follow a
+column step with Rin Cint = 48 us, four times slower than before, and the column would drift into
+the window. rarray now bypasses five of the six Rin units on each side while the integrator is
+reset, so the common mode settles with 8 us and is already at its conversion value at the release.
 
 **CPU time.** A frame takes about 1300 s of CPU at tt (three frames in parallel with other runs),
 against a target of 360 s. The input stage of the OTA oscillates at about 1.8 MHz, and ngspice

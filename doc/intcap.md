@@ -17,6 +17,7 @@ vcm comes from a self-biased inverter starved by copies of the nstarve and pstar
 | sump, sumn | inout | 0.34 to 0.64 V | summing nodes, top plates |
 | outp, outn | inout | 0.45 V common mode | OTA outputs, bottom plates |
 | rst | in | vddd | reset, active high |
+| rston, rstb | out | vdd | the reset drive, rston high and rstb low during the reset, for the Rin bypass in rarray |
 | nstarve | in | bias | gate voltage of the 20 nA NMOS reference (w=0.5u, l=5u) |
 | pstarve | in | bias | gate voltage of the 20 nA PMOS reference (w=0.5u, l=2u) |
 | vdd, vss | supply | | |

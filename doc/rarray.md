@@ -6,6 +6,10 @@ Rin is four times the first cut's 3 MOhm. With I_D at 12.5 nA the span 4 I_D Rin
 
 We found the unit length from the kit's rhigh model at tt and 27 C. Two lengths (100 um and 338 um) give 3238 Ohm per um plus about 300 Ohm of heads, so 1 MOhm needs 308.7 um and 2 MOhm needs 617.6 um. The first cut's 1 MOhm unit gave 0.99992 MOhm at tt, independent of the applied voltage within 0.01% between 0.1 V and 0.5 V. The 2 MOhm string of six units reads 12.001 MOhm at tt with 0.1 V across it (an operating-point deck of bias, rarray and dac).
 
+## Reset bypass
+
+While the integrator is reset, a transmission gate on each side shorts five of the six Rin units (vinp to p5, vinn to n5), so each input resistor is one unit. The summing nodes are tied together by the reset, and their common mode must follow every column step through Rin and the two Cint. With the full 12 MOhm that takes Rin Cint = 48 us, and the column, loaded by the changing current, drifts into the conversion window. With the bypass the time constant is 8 us. Both sides are bypassed, so the common mode that the reset leaves is (vinp + vinn)/2, the same as in conversion. At the release only the column's load current steps, and the follower settles that within a fraction of a microsecond. The gates are long (l = 2 um) so their off leakage at ff_hot stays far below the 8 nA of signal current, and their gates come from intcap's reset drivers (rston high and rstb low during the reset).
+
 ## Ports
 
 | Port | Connects |
@@ -15,6 +19,8 @@ We found the unit length from the kit's rhigh model at tt and 27 C. Two lengths 
 | vinn | bench reference (VREF) |
 | sumn | negative summing node |
 | rb | drain of the bias pass device |
+| rston, rstb | reset drive from intcap, vdd level, rston high during the reset |
+| vdd | well of the bypass PMOS |
 | vss | ground and resistor bodies |
 
 ## Placement order
