@@ -37,8 +37,9 @@ XMalive4 x2 nstarve tn vss sg13_lv_nmos w=0.25u l=5u ng=1 m=1
 * first chain stage x1 to y1
 * starved to 40 nA
 XMs1p1 s1p1 pstarve vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
-* minimum size, small load on x1
-XMi1p1 y1 x1 s1p1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+* Long and weak, so y1 falls with x1 near 0.61 V at ff_hot (0.43 V tt), while the input
+* PMOS still have Vds across them. A minimum device tripped at 0.78 V there, in triode.
+XMi1p1 y1 x1 s1p1 vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1
 * minimum size, small load on x1
 XMi1n1 y1 x1 s1n1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * starved to 40 nA
@@ -47,8 +48,8 @@ XMs1n1 s1n1 nstarve vss vss sg13_lv_nmos w=1u l=5u ng=1 m=1
 * first chain stage x2 to y2
 * starved to 40 nA
 XMs1p2 s1p2 pstarve vdd vdd sg13_lv_pmos w=1u l=2u ng=1 m=1
-* minimum size, small load on x2
-XMi1p2 y2 x2 s1p2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+* matched to XMi1p1
+XMi1p2 y2 x2 s1p2 vdd sg13_lv_pmos w=0.15u l=4u ng=1 m=1
 * minimum size, small load on x2
 XMi1n2 y2 x2 s1n2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 * starved to 40 nA
@@ -145,21 +146,14 @@ XRisop clp outp vss rhigh w=0.5u l=62u m=1 b=0
 XRison cln outn vss rhigh w=0.5u l=62u m=1 b=0
 
 * common-mode correction
-* fixed CM sink, 10 nA a side (half the nstarve reference)
+* fixed CM sink, 15 nA a side at tt (10 nA ss_cold, 21 nA ff_hot), narrow-width effect
 XMcmsp clp nstarve vss vss sg13_lv_nmos w=0.25u l=5u ng=1 m=1
 * matched to XMcmsp
 XMcmsn cln nstarve vss vss sg13_lv_nmos w=0.25u l=5u ng=1 m=1
-* cmc transconductor, a stack over a diode, about 26 nA at cmc = 0.35 V (the cmfb
-* output for a 0.45 V CM at tt), 10 nA for the fixed sinks and the rest for the output stage
-XMcmg cmd cmc cms vss sg13_lv_nmos w=0.6u l=4u ng=1 m=1
-* lower half of the cmc stack
-XMcmgd cms cms vss vss sg13_lv_nmos w=0.6u l=4u ng=1 m=1
-* mirror diode, moderate inversion at 10 nA
-XMcmd cmd cmd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
-* CM source 1:1 from XMcmd
-XMcmop clp cmd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+* CM source 1:1 from the cmc diode in cmfb, equal to the fixed sink at balance
+XMcmop clp cmc vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 * matched to XMcmop
-XMcmon cln cmd vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+XMcmon cln cmc vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 
 * wire-load estimates
 Ctailp tailp vss 1f
@@ -200,6 +194,4 @@ Csnkn1 snkn1 vss 0.5f
 Connx2 onn2 vss 1f
 Cclp clp vss 5f
 Ccln cln vss 5f
-Ccmd cmd vss 2f
-Ccms cms vss 0.5f
 .ends fiota

@@ -20,7 +20,7 @@ and aims at 1.2 uW.
                           |                            CL, Riso -> outp/outn ------------->           up/down counter
                           +-----------------------------------------------+      ^ clk
   bias: 5T amp forces VREF on Rb  (5 Ru) -> irefn irefp ncol nstarve pstarve   intcap: 2 x Cint 4 pF, T-switch reset <-- rst
-  cmfb: starved-inverter CM sensing of outp/outn -> cmc -> fiota
+  cmfb: two NMOS pairs compare outp/outn with vdd/2 -> cmc -> fiota CM sources
 ```
 
 ## Results
@@ -68,7 +68,7 @@ Other targets: `make logic` (sequencer bench and reset test in Icarus), `make sc
 | rarray | vinp sump vinn sumn rb rston rstb vdd vss | Rin pair (6 Ru each, 12 MOhm) and Rb (5 Ru, 10 MOhm) from a 2 MOhm unit, with dummies, and the reset bypass of five Rin units a side |
 | dac | sump sumn d db irefn irefp vdd vddh vss | cascoded PMOS (VDDH) and NMOS units of 12.5 nA, mirrored 5:4 from 10 nA references, steering switches and drivers |
 | fiota | inp inn outp outn cmc nstarve pstarve vdd vss | FIA input stage, starved inverter chain, C-element, pulsed output stage, CL, Riso |
-| cmfb | outp outn cmc nstarve pstarve vdd vss | starved-inverter CM sensing |
+| cmfb | outp outn cmc nstarve pstarve vdd vss | CM sensing by two starved NMOS pairs against a vdd/2 reference, cmc diode |
 | intcap | sump sumn outp outn rst rston rstb nstarve pstarve vdd vss | 2 x Cint (cap_cmim, 4 pF) and T-switch resets with their drivers, which also drive rarray's bypass (rston, rstb) |
 | comp | inp inn clk d db nstarve pstarve vdd vss | double-tail comparator, delayed-edge D flip-flop sampler, clock buffer |
 | lvlup | a y vdd vddd vss | VDDA to VDDD level shifter for the decision |
