@@ -31,18 +31,19 @@ cfd fd 0 2f
 * pixel, column line and the channel
 xpixel fd col rs vpix 0 pixel
 ccol col 0 2p
-xchannel col vref clk integrator_reset decision vdd vddh vddd 0 channel
+xchannel col vref clk integrator_reset rin_bypass decision vdd vddh vddd 0 channel
 
 * logic in d_cosim
 abridge_in [clk rst_source decision] [clk_digital rst_n_digital decision_digital] tologic
 .model tologic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n)
 alogic [clk_digital rst_n_digital decision_digital]
-+ [integrator_reset_digital pixel_reset_digital transfer_digital row_select_digital phase_digital
++ [rin_bypass_digital integrator_reset_digital pixel_reset_digital transfer_digital row_select_digital phase_digital
 + valid_digital c8d c7d c6d c5d c4d c3d c2d c1d c0d] logic
-abridge_out [integrator_reset_digital row_select_digital valid_digital c8d c7d c6d c5d c4d c3d c2d c1d c0d]
-+ [integrator_reset_logic row_select_logic valid c8 c7 c6 c5 c4 c3 c2 c1 c0] toanalog
+abridge_out [rin_bypass_digital integrator_reset_digital row_select_digital valid_digital c8d c7d c6d c5d c4d c3d c2d c1d c0d]
++ [rin_bypass_logic integrator_reset_logic row_select_logic valid c8 c7 c6 c5 c4 c3 c2 c1 c0] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vddd} t_rise=2n t_fall=2n)
 rintegrator_reset integrator_reset_logic integrator_reset 1k
+rrin_bypass rin_bypass_logic rin_bypass 1k
 rrow_select row_select_logic rs 1k
 
 * rshunt puts 1 TOhm on every node, because without it a tt run stopped at 37.5 us with

@@ -23,7 +23,7 @@ Vsump sump cmref 0.025
 Vsumn sumn cmref -0.025
 Voutp outp cmref 0.1
 Voutn outn cmref -0.1
-Xdut sump sumn outp outn rst rston rstb nstarve pstarve vdd 0 intcap
+Xdut sump sumn outp outn rst rst bypon bypb nstarve pstarve vdd 0 intcap
 
 * second cell held in reset for R_on, 2 mV across the summing-node path
 Rrston vddd rsthigh 1k
@@ -31,7 +31,7 @@ Vronp ronsump cmref 0.001
 Vronn ronsumn cmref -0.001
 Vronq ronoutp cmref 0
 Vrono ronoutn cmref 0
-Xron ronsump ronsumn ronoutp ronoutn rsthigh ronon ronb nstarve pstarve vddr 0 intcap
+Xron ronsump ronsumn ronoutp ronoutn rsthigh rsthigh ronbypon ronbypb nstarve pstarve vddr 0 intcap
 
 .option method=gear reltol=1e-4
 .save v(cmref) v(rst) v(xdut.rston) v(xdut.rstb) v(xdut.mids) v(xdut.vcm) i(vdd) i(vsump) i(vsumn) i(vronp)

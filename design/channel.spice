@@ -1,10 +1,10 @@
 * Beadle column channel: integrator core, bias, common-mode loop, reset, comparator and level shifter
-.subckt channel col vref clk rst dout vdd vddh vddd vss
-xcore col vref sump sumn outp outn cmc rb d db irefn irefp nstarve pstarve rston rstb vdd vddh vss integ_core
+.subckt channel col vref clk rst byp dout vdd vddh vddd vss
+xcore col vref sump sumn outp outn cmc rb d db irefn irefp nstarve pstarve bypon bypb vdd vddh vss integ_core
 xbias vref rb irefn irefp ncol nstarve pstarve vdd vss bias
 xcolload col ncol vss colload
 xcmfb outp outn cmc nstarve pstarve vdd vss cmfb
-xintcap sump sumn outp outn rst rston rstb nstarve pstarve vdd vss intcap
+xintcap sump sumn outp outn rst byp bypon bypb nstarve pstarve vdd vss intcap
 
 * d is high when outn is above outp
 xcomp outn outp clk d db nstarve pstarve vdd vss comp

@@ -1,5 +1,5 @@
 * intcap
-.subckt intcap sump sumn outp outn rst rston rstb nstarve pstarve vdd vss
+.subckt intcap sump sumn outp outn rst byp bypon bypb nstarve pstarve vdd vss
 
 * integrating capacitors
 * 51.6 um square at 1.5 fF/um2 gives 4.0 pF
@@ -16,6 +16,16 @@ XMdrv1n rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMdrv2p rston rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 * drives 8 switch gates of 30 um, edges of a few ns
 XMdrv2n rston rstb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+* bypass drivers from vddd-level byp
+* minimum inverter, input above vdd keeps the pmos off
+XMbyp1p bypb byp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+* minimum inverter
+XMbyp1n bypb byp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+* four small bypass gates in rarray
+XMbyp2p bypon bypb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+* four small bypass gates in rarray
+XMbyp2n bypon bypb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * T-switch across the summing nodes
 * Resetting sump to sumn and outp to outn clears the differential state and leaves the summing-node
@@ -60,6 +70,9 @@ XMcmns cmbot nstarve vss vss sg13_lv_nmos w=0.5u l=5u ng=1 m=1
 * wire-load estimates
 Crstb rstb vss 2f
 Crston rston vss 2f
+* bypass lines run to rarray across the core
+Cbypb bypb vss 10f
+Cbypon bypon vss 10f
 Cmids mids vss 2f
 Cmido mido vss 2f
 Cvcm vcm vss 2f

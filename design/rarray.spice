@@ -1,5 +1,5 @@
 * rarray: input and bias resistors from one rhigh unit
-.subckt rarray vinp sump vinn sumn rb rston rstb vdd vss
+.subckt rarray vinp sump vinn sumn rb bypon bypb vdd vss
 * row order D B P N P B N P N B N P N B P N P B D: P at 2 4 7 11 14 16, N at 3 6 8 10 12 15,
 * B at 1 5 9 13 17, so all three share their centroid at 9
 * Ru 2 MOhm at tt: l fitted from the rhigh model, 3238 Ohm/um plus 300 Ohm heads
@@ -26,14 +26,16 @@ XRB5 b4 vss vss rhigh w=0.5u l=617.6u m=1 b=0
 XRD18 vss vss vss rhigh w=0.5u l=617.6u m=1 b=0
 
 * reset bypass of five of the six Rin units on each side
-* While the integrator is reset, Rin is one unit (2 MOhm), so the summing-node common mode follows a
+* For the first cycles of the integrator reset, Rin is one unit (2 MOhm), so the summing-node common mode follows a
 * column step with Ru Cint = 8 us instead of 48 us. Both sides are bypassed, so the common mode that
-* the reset leaves is the one of conversion, (vinp + vinn)/2, and the column does not drift after it.
+* the reset leaves is the one of conversion, (vinp + vinn)/2. The bypass opens two cycles before the
+* reset ends, because the column steps by the change of the Rin current times the follower's output
+* resistance (7 mV at ss_cold), and it must settle before the window starts.
 * l = 2 um keeps the off leakage in the fA range against 8 nA of signal at ff_hot
-XMbpn vinp rston p5 vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
-XMbpp vinp rstb p5 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
-XMbnn vinn rston n5 vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
-XMbnp vinn rstb n5 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+XMbpn vinp bypon p5 vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+XMbpp vinp bypb p5 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+XMbnn vinn bypon n5 vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+XMbnp vinn bypb n5 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 
 * wire-load estimates
 Cp1 p1 vss 2f

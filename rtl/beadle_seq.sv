@@ -4,14 +4,18 @@
 // t1..t129 of a phase (128 loop decisions and the residue taken at t128), up in R and down in S, so
 // the code n_R - n_S is the digitally double-sampled pixel value; its direction follows the phase
 // one edge late because the residue of a phase is registered after the phase boundary.
+// rin_bypass shortens the input resistors for the first cycles of each integrator reset and ends
+// BYPASS_LEAD cycles before it, so the column line has settled on its conversion load at t0.
 module beadle_seq #(
   parameter int CONVERSION_CYCLES = 128,
-  parameter int RESET_CYCLES = 16
+  parameter int RESET_CYCLES = 16,
+  parameter int BYPASS_LEAD = 2
 ) (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              decision,
   output logic              integrator_reset,
+  output logic              rin_bypass,
   output logic              pixel_reset,
   output logic              transfer,
   output logic              row_select,
@@ -75,12 +79,14 @@ module beadle_seq #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       integrator_reset <= 1'b1;
+      rin_bypass <= 1'b1;
       pixel_reset <= 1'b0;
       transfer <= 1'b0;
       row_select <= 1'b0;
     end else begin
       row_select <= 1'b1;
       integrator_reset <= (next_cycle >= 8'd1) && (next_cycle < 8'(RESET_CYCLES));
+      rin_bypass <= (next_cycle >= 8'd1) && (next_cycle < 8'(RESET_CYCLES - BYPASS_LEAD));
       pixel_reset <= !next_phase && (next_cycle < 8'd2);
       transfer <= next_phase && (next_cycle == 8'd1);
     end

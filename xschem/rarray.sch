@@ -10,8 +10,8 @@ C {iopin.sym} -200 40 0 0 {name=p2 lab=sump sim_pinnumber=2}
 C {iopin.sym} -200 80 0 0 {name=p3 lab=vinn sim_pinnumber=3}
 C {iopin.sym} -200 120 0 0 {name=p4 lab=sumn sim_pinnumber=4}
 C {iopin.sym} -200 160 0 0 {name=p5 lab=rb sim_pinnumber=5}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=rston sim_pinnumber=6}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=rstb sim_pinnumber=7}
+C {iopin.sym} -200 200 0 0 {name=p6 lab=bypon sim_pinnumber=6}
+C {iopin.sym} -200 240 0 0 {name=p7 lab=bypb sim_pinnumber=7}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=vdd sim_pinnumber=8}
 C {iopin.sym} -200 320 0 0 {name=p9 lab=vss sim_pinnumber=9}
 C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=RD0
@@ -213,10 +213,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 440 750 0 0 {name=l_Mbpn_20_-30 lab=vinp}
-C {lab_pin.sym} 400 780 0 0 {name=l_Mbpn_-20_0 lab=rston}
+C {lab_pin.sym} 400 780 0 0 {name=l_Mbpn_-20_0 lab=bypon}
 C {lab_pin.sym} 440 810 0 0 {name=l_Mbpn_20_30 lab=p5}
 C {lab_pin.sym} 440 780 0 0 {name=l_Mbpn_20_0 lab=vss}
-T {reset bypass of five of the six Rin units on each side While the integrator is reset, Rin is one unit (2 MOhm), so the summing-node common mode follows a column step with Ru Cint = 8 us instead of 48 us. Both sides are bypassed, so the common mode that the reset leaves is the one of conversion, (vinp + vinn)/2, and the column does not drift after it. l = 2 um keeps the off leakage in the fA range against 8 nA of signal at ff_hot} 460 705 0 0 0.18 0.18 {}
+T {reset bypass of five of the six Rin units on each side For the first cycles of the integrator reset, Rin is one unit (2 MOhm), so the summing-node common mode follows a column step with Ru Cint = 8 us instead of 48 us. Both sides are bypassed, so the common mode that the reset leaves is the one of conversion, (vinp + vinn)/2. The bypass opens two cycles before the reset ends, because the column steps by the change of the Rin current times the follower's output resistance (7 mV at ss_cold), and it must settle before the window starts. l = 2 um keeps the off leakage in the fA range against 8 nA of signal at ff_hot} 460 705 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 780 0 0 {name=Mbpp
 w=0.5u
 l=2u
@@ -225,7 +225,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 860 810 0 0 {name=l_Mbpp_20_30 lab=vinp}
-C {lab_pin.sym} 820 780 0 0 {name=l_Mbpp_-20_0 lab=rstb}
+C {lab_pin.sym} 820 780 0 0 {name=l_Mbpp_-20_0 lab=bypb}
 C {lab_pin.sym} 860 750 0 0 {name=l_Mbpp_20_-30 lab=p5}
 C {lab_pin.sym} 860 780 0 0 {name=l_Mbpp_20_0 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 780 0 0 {name=Mbnn
@@ -236,7 +236,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1280 750 0 0 {name=l_Mbnn_20_-30 lab=vinn}
-C {lab_pin.sym} 1240 780 0 0 {name=l_Mbnn_-20_0 lab=rston}
+C {lab_pin.sym} 1240 780 0 0 {name=l_Mbnn_-20_0 lab=bypon}
 C {lab_pin.sym} 1280 810 0 0 {name=l_Mbnn_20_30 lab=n5}
 C {lab_pin.sym} 1280 780 0 0 {name=l_Mbnn_20_0 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=Mbnp
@@ -247,7 +247,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1700 810 0 0 {name=l_Mbnp_20_30 lab=vinn}
-C {lab_pin.sym} 1660 780 0 0 {name=l_Mbnp_-20_0 lab=rstb}
+C {lab_pin.sym} 1660 780 0 0 {name=l_Mbnp_-20_0 lab=bypb}
 C {lab_pin.sym} 1700 750 0 0 {name=l_Mbnp_20_-30 lab=n5}
 C {lab_pin.sym} 1700 780 0 0 {name=l_Mbnp_20_0 lab=vdd}
 C {capa.sym} 2100 780 0 0 {name=Cp1

@@ -5,7 +5,7 @@ module logic_tb;
   localparam int N = 128;
 
   logic clk = 1'b0, rst_n = 1'b0, decision = 1'b0;
-  logic integrator_reset, pixel_reset, transfer, row_select, phase, valid;
+  logic integrator_reset, rin_bypass, pixel_reset, transfer, row_select, phase, valid;
   logic signed [8:0] code;
 
   beadle_seq dut (.*);
@@ -24,17 +24,27 @@ module logic_tb;
 
   // sequence checks
   int failures = 0;
-  int reset_run = 0, decisions_seen = 0;
+  int reset_run = 0, bypass_run = 0, decisions_seen = 0;
   logic settled = 1'b0;
   always @(posedge clk) settled <= rst_n;
   always @(posedge clk) if (settled && rst_n) begin
+    if (rin_bypass && !integrator_reset) begin
+      $display("FAIL: input resistors bypassed outside the integrator reset");
+      failures++;
+    end
+    if (rin_bypass) bypass_run++;
     if (integrator_reset) reset_run++;
     else if (reset_run != 0) begin
       if (reset_run != 15 && reset_run != 16) begin
         $display("FAIL: integrator reset held for %0d cycles", reset_run);
         failures++;
       end
+      if (bypass_run != reset_run - 2) begin
+        $display("FAIL: bypass held for %0d of %0d reset cycles", bypass_run, reset_run);
+        failures++;
+      end
       reset_run = 0;
+      bypass_run = 0;
     end
     if (transfer && !phase) begin
       $display("FAIL: transfer in the reset-level phase");
