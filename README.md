@@ -20,6 +20,7 @@ and aims at 1.2 uW.
                           |                            CL, Riso -> outp/outn ------------->           up/down counter
                           +-----------------------------------------------+      ^ clk
   bias: 5T amp forces VREF on Rb  (5 Ru) -> irefn irefp ncol nstarve pstarve   intcap: 2 x Cint 4 pF, T-switch reset <-- rst
+                                                                                 Rin bypass drive -> rarray  <-- byp
   cmfb: two NMOS pairs compare outp/outn with vdd/2 -> cmc -> fiota CM sources
 ```
 
@@ -65,19 +66,20 @@ Other targets: `make logic` (sequencer bench and reset test in Icarus), `make sc
 | pixel | fd col rs vpix vss | source follower and long-channel row select (the FD and photodiode are a bench model) |
 | colload | col ncol vss | column current sink, 0.5 uA |
 | bias | vref rb irefn irefp ncol nstarve pstarve vdd vss | 5T amplifier, PMOS pass device onto Rb, 10 nA reference copies, column and starving bias, start-up |
-| rarray | vinp sump vinn sumn rb rston rstb vdd vss | Rin pair (6 Ru each, 12 MOhm) and Rb (5 Ru, 10 MOhm) from a 2 MOhm unit, with dummies, and the reset bypass of five Rin units a side |
+| rarray | vinp sump vinn sumn rb bypon bypb vdd vss | Rin pair (6 Ru each, 12 MOhm) and Rb (5 Ru, 10 MOhm) from a 2 MOhm unit, with dummies, and the reset bypass of five Rin units a side |
 | dac | sump sumn d db irefn irefp vdd vddh vss | cascoded PMOS (VDDH) and NMOS units of 12.5 nA, mirrored 5:4 from 10 nA references, steering switches and drivers |
 | fiota | inp inn outp outn cmc nstarve pstarve vdd vss | FIA input stage, starved inverter chain, C-element, pulsed output stage, CL, Riso |
 | cmfb | outp outn cmc nstarve pstarve vdd vss | CM sensing by two starved NMOS pairs against a vdd/2 reference, cmc diode |
-| intcap | sump sumn outp outn rst rston rstb nstarve pstarve vdd vss | 2 x Cint (cap_cmim, 4 pF) and T-switch resets with their drivers, which also drive rarray's bypass (rston, rstb) |
+| intcap | sump sumn outp outn rst byp bypon bypb nstarve pstarve vdd vss | 2 x Cint (cap_cmim, 4 pF), T-switch resets and their drivers, and the drivers of rarray's bypass (bypon, bypb) |
 | comp | inp inn clk d db nstarve pstarve vdd vss | double-tail comparator, delayed-edge D flip-flop sampler, clock buffer |
 | lvlup | a y vdd vddd vss | VDDA to VDDD level shifter for the decision |
-| integ_core | vinp vinn sump sumn outp outn cmc rb d db irefn irefp nstarve pstarve rston rstb vdd vddh vss | fiota, rarray, dac |
-| channel | col vref clk rst dout vdd vddh vddd vss | the whole analog channel |
+| integ_core | vinp vinn sump sumn outp outn cmc rb d db irefn irefp nstarve pstarve bypon bypb vdd vddh vss | fiota, rarray, dac |
+| channel | col vref clk rst byp dout vdd vddh vddd vss | the whole analog channel |
 
 The ports differ from the first plan in three places: fiota's inverting inputs are the summing
 nodes (inn of outp is sump), intcap and comp take the starving biases, and Cint is 4 pF a side.
-rarray and intcap have two more ports, for a bypass of Rin during the integrator reset.
+rarray, intcap and channel have more ports, for a bypass of Rin during the first 13 cycles of the
+integrator reset (byp from the sequencer's rin_bypass).
 The signal currents are a quarter of the plan's: Rin is 12 MOhm and I_D is 12.5 nA, so the span
 4 I_D Rin is still 600 mV, and the OTA carries at most about 50 nA, inside its linear range (see
 the channel note).
@@ -101,6 +103,7 @@ the next frame.
 | Output | Meaning |
 |---|---|
 | integrator_reset | resets both Cint, asserted in cycles 1 to 15 of a phase and during reset |
+| rin_bypass | shortens Rin to one unit, asserted in cycles 1 to 13 of a phase and during reset |
 | pixel_reset | resets the floating diffusion before the reset phase |
 | transfer | moves the charge to the floating diffusion in the signal phase |
 | row_select | selects the pixel row, asserted once out of reset |

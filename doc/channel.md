@@ -65,6 +65,20 @@ column step with Rin Cint = 48 us, four times slower than before, and the column
 the window. rarray now bypasses five of the six Rin units on each side while the integrator is
 reset, so the common mode settles with 8 us and is already at its conversion value at the release.
 
+**Column step at the end of the bypass.** With the Rin bypass held for the whole integrator reset,
+an ss_cold run (`signoff sim channel --corner ss_cold`, schematic, first version of the bypass)
+gave codes 7, 42 and 76 against 8.4, 42.8 and 77.2, but no error at 90%: the column in the first
+cycle of the signal window sat 1.77 mV above its window average. The waveform showed the cause. When
+the bypass opened with the reset, the current through Rin fell from about 40 nA to 7 nA, and the
+column stepped down by 7 mV through the follower's output resistance (about 220 kOhm at ss_cold)
+within the first cycle. The sequencer now gives a separate rin_bypass, which ends two cycles before
+the integrator reset, so the column has settled on its conversion load when the window starts.
+
+**Time-step stall at ff_hot.** With ngspice's default chgtol (1e-14 C), a 100% swing frame at ff_hot
+stopped at 21.5 us with 'timestep too small', before the logic reset is released. With chgtol at
+1e-16 C the same frame ran past it. The charges that move on the nanoampere nodes are a few fC, so
+the frame decks keep chgtol at 1e-16 C at every corner.
+
 **CPU time.** A frame takes about 1300 s of CPU at tt (three frames in parallel with other runs),
 against a target of 360 s. The input stage of the OTA oscillates at about 1.8 MHz, and ngspice
 resolves every edge of it.

@@ -4,7 +4,7 @@
 
 The cell holds the two integrating capacitors and their reset switches. Each Cint is a cap_cmim of 51.6 um by 51.6 um, which is 4.0 pF at the kit's 1.5 fF/um2 (4.4 pF at cap_wcs). The top plate is on the summing node (sump, sumn) and the bottom plate on the OTA output, so the bottom-plate parasitic loads the low-impedance side. The two capacitors take 5330 um2.
 
-Each reset path is a T-switch, two transmission gates in series, one from sump to sumn and one from outp to outn. Shorting the two summing nodes and the two outputs clears the differential charge of the capacitors and leaves their common-mode charge alone, so the summing nodes stay at (col + vref)/2 through the reset. A reset from each summing node to its own output would pull the summing nodes to the output common mode of 0.45 V instead, and the column load through Rin would then step at every phase start (see the channel note). While the reset is off, a small hold gate ties each middle node to vcm, so the outer gates see only the difference between their node and vcm. rst arrives at vddd level and drives two inverters at vdd (rstb, rston). A rst above vdd keeps the first inverter's PMOS off.
+Each reset path is a T-switch, two transmission gates in series, one from sump to sumn and one from outp to outn. Shorting the two summing nodes and the two outputs clears the differential charge of the capacitors and leaves their common-mode charge alone, so the summing nodes stay at (col + vref)/2 through the reset. A reset from each summing node to its own output would pull the summing nodes to the output common mode of 0.45 V instead, and the column load through Rin would then step at every phase start (see the channel note). While the reset is off, a small hold gate ties each middle node to vcm, so the outer gates see only the difference between their node and vcm. rst arrives at vddd level and drives two inverters at vdd (rstb, rston). A rst above vdd keeps the first inverter's PMOS off. A second pair of minimum inverters turns byp, also at vddd level, into bypon and bypb for the Rin bypass in rarray.
 
 R_on is worst at ss_cold near 0.39 V, where neither device of a gate is far above threshold at 0.81 V of gate drive. Each switch device is 30 um wide (ng=10, l=0.13u), and the PMOS wells sit on the middle node to remove their body effect, which lowers the resistance of a gate at 0.45 V about four times at ss_cold. The NMOS bodies stay at vss.
 
@@ -17,7 +17,8 @@ vcm comes from a self-biased inverter starved by copies of the nstarve and pstar
 | sump, sumn | inout | 0.34 to 0.64 V | summing nodes, top plates |
 | outp, outn | inout | 0.45 V common mode | OTA outputs, bottom plates |
 | rst | in | vddd | reset, active high |
-| rston, rstb | out | vdd | the reset drive, rston high and rstb low during the reset, for the Rin bypass in rarray |
+| byp | in | vddd | Rin bypass, active high, ends two cycles before rst |
+| bypon, bypb | out | vdd | the bypass drive, bypon high and bypb low while byp is high, for rarray |
 | nstarve | in | bias | gate voltage of the 20 nA NMOS reference (w=0.5u, l=5u) |
 | pstarve | in | bias | gate voltage of the 20 nA PMOS reference (w=0.5u, l=2u) |
 | vdd, vss | supply | | |

@@ -8,7 +8,7 @@ We found the unit length from the kit's rhigh model at tt and 27 C. Two lengths 
 
 ## Reset bypass
 
-While the integrator is reset, a transmission gate on each side shorts five of the six Rin units (vinp to p5, vinn to n5), so each input resistor is one unit. The summing nodes are tied together by the reset, and their common mode must follow every column step through Rin and the two Cint. With the full 12 MOhm that takes Rin Cint = 48 us, and the column, loaded by the changing current, drifts into the conversion window. With the bypass the time constant is 8 us. Both sides are bypassed, so the common mode that the reset leaves is (vinp + vinn)/2, the same as in conversion. At the release only the column's load current steps, and the follower settles that within a fraction of a microsecond. The gates are long (l = 2 um) so their off leakage at ff_hot stays far below the 8 nA of signal current, and their gates come from intcap's reset drivers (rston high and rstb low during the reset).
+For the first 13 cycles of the integrator reset, a transmission gate on each side shorts five of the six Rin units (vinp to p5, vinn to n5), so each input resistor is one unit. The summing nodes are tied together by the reset, and their common mode must follow every column step through Rin and the two Cint. With the full 12 MOhm that takes Rin Cint = 48 us, and the column, loaded by the changing current, drifts into the conversion window. With the bypass the time constant is 8 us. Both sides are bypassed, so the common mode that the reset leaves is (vinp + vinn)/2, the same as in conversion. When the bypass opens only the column's load current steps, by 30 to 40 nA, and the follower settles that within a microsecond. The bypass therefore opens two cycles (4 us) before the integrator reset ends, so the step is over before the conversion window starts. The gates are long (l = 2 um) so their off leakage at ff_hot stays far below the 8 nA of signal current, and their gates come from drivers in intcap (bypon high and bypb low while byp is high).
 
 ## Ports
 
@@ -19,7 +19,7 @@ While the integrator is reset, a transmission gate on each side shorts five of t
 | vinn | bench reference (VREF) |
 | sumn | negative summing node |
 | rb | drain of the bias pass device |
-| rston, rstb | reset drive from intcap, vdd level, rston high during the reset |
+| bypon, bypb | bypass drive from intcap, vdd level, bypon high while the bypass is on |
 | vdd | well of the bypass PMOS |
 | vss | ground and resistor bodies |
 
