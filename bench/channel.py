@@ -15,6 +15,10 @@ RELEASE = 30e-6
 FRAME_CYCLES = 288
 
 
+# the charges on the nanoampere nodes are a few fC; the default chgtol stalls these corners
+FINE_CHARGE_CORNERS = {"ff_hot"}
+
+
 def spiceinit(folder):
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
@@ -116,12 +120,14 @@ def main():
     print(f"pixel_reset_v = {reset:.5f}")
 
     frame = (ROOT / "bench/channel_frame.sp").read_text().split("\n", 1)[1]
+    options = ".option chgtol=1e-16" if os.environ["SIGNOFF_CORNER"] in FINE_CHARGE_CORNERS else ""
     processes = {}
     for percent in levels:
         deck = header(f"Beadle channel frame at {percent}%") + "\n".join([
             f".param period={period:.6e} t_release={RELEASE:.6e}",
             f".param t_stop={RELEASE + (FRAME_CYCLES + 3) * period:.6e} fd_step={steps[percent]:.6f}",
             f'.model logic d_cosim simulation="{cosim}"',
+            options,
             frame])
         processes[percent] = run(base / f"level{percent}", deck)
 

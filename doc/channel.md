@@ -76,8 +76,9 @@ the integrator reset, so the column has settled on its conversion load when the 
 
 **Time-step stall at ff_hot.** With ngspice's default chgtol (1e-14 C), a 100% swing frame at ff_hot
 stopped at 21.5 us with 'timestep too small', before the logic reset is released. With chgtol at
-1e-16 C the same frame ran past it. The charges that move on the nanoampere nodes are a few fC, so
-the frame decks keep chgtol at 1e-16 C at every corner.
+1e-16 C the same frame ran past it. The charges that move on the nanoampere nodes are a few fC. The
+smaller chgtol costs more than twice the CPU time of a frame, and tt and ss_cold frames ran whole
+without it, so the channel bench sets it at ff_hot alone.
 
 **CPU time.** A frame takes about 1300 s of CPU at tt (three frames in parallel with other runs),
 against a target of 360 s. The input stage of the OTA oscillates at about 1.8 MHz, and ngspice
