@@ -16,7 +16,7 @@ FRAME_CYCLES = 288
 
 
 # the charges on the nanoampere nodes are a few fC; the default chgtol stalls these corners
-FINE_CHARGE_CORNERS = {"ff_hot"}
+FINE_CHARGE_CORNERS = {"tt", "ff_hot"}
 
 
 def spiceinit(folder):
