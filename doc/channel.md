@@ -74,11 +74,12 @@ column stepped down by 7 mV through the follower's output resistance (about 220 
 within the first cycle. The sequencer now gives a separate rin_bypass, which ends two cycles before
 the integrator reset, so the column has settled on its conversion load when the window starts.
 
-**Time-step stall at ff_hot.** With ngspice's default chgtol (1e-14 C), a 100% swing frame at ff_hot
+**Time-step stalls.** With ngspice's default chgtol (1e-14 C), a 100% swing frame at ff_hot
 stopped at 21.5 us with 'timestep too small', before the logic reset is released. With chgtol at
 1e-16 C the same frame ran past it. The charges that move on the nanoampere nodes are a few fC. The
-smaller chgtol costs more than twice the CPU time of a frame, and tt and ss_cold frames ran whole
-without it, so the channel bench sets it at ff_hot alone.
+smaller chgtol costs more than twice the CPU time of a frame, so the channel bench first set it at
+ff_hot alone. The three tt frames of the next full run (with the separate Rin bypass) then stopped
+at 188.6 us, so it is now set at tt and ff_hot. ss_cold frames run whole without it.
 
 **CPU time.** A frame takes about 1300 s of CPU at tt (three frames in parallel with other runs),
 against a target of 360 s. The input stage of the OTA oscillates at about 1.8 MHz, and ngspice
