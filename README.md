@@ -26,7 +26,39 @@ and aims at 1.2 uW.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the
+model is not built. Two runs made them:
+
+- run B, `signoff run signoff/beadle.toml` of commit 5ddcda6;
+- run T, `signoff sim signoff/beadle.toml channel --corner tt` of commit 5db1cc3.
+
+Run T repeats the tt frames of run B, which stopped at 188.6 us with 'timestep too small' before
+chgtol was set at tt. The circuits are the same in both runs.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| function_tt, largest code error | at most 2 LSB | 0.53 | | | T |
+| code_10, error at 10% | ±2 LSB | -0.53 | +0.54 | +0.40 | T, B |
+| code_50, error at 50% | ±2 LSB | +0.08 | +0.19 | -1.08 | T, B |
+| code_90, error at 90% | ±2 LSB | -0.33 | -1.17 | -1.57 | T, B |
+| full_swing (project row), error at 100% | ±2 LSB | | | -1.20 | B |
+| power, pixel supply excluded | at most 1.2 uW | 0.395 uW | (0.198) | (0.807) | T, B |
+| ota_overshoot, 50 mV step, worst of three input CMs | at most 30% | 1.09% | 3.08% | 0.55% | B |
+| cm_loop_overshoot | at most 30% | 0.87% | 2.35% | 9.56% | B |
+| bias_loop_overshoot | at most 30% | 12.49% | 10.42% | 13.14% | B |
+| startup, from the supply ramp | at most 50 us | 17.9 us | 23.0 us | 16.1 us | B |
+| noise (stretch), estimate from .noise | at most 0.25 LSB rms | 0.072 | | | B |
+| logic_bench, failures | 0 | 0 | | | B |
+| logic_reset, unknown outputs | 0 | 0 | | | B |
+| flow_violations (routed sequencer) | 0 | 0 | | | B |
+| flow_setup_slack, worst of slow and fast Liberty, 5% derate | at least 0 | 1598.23 ns | | | B |
+| flow_hold_slack, same | at least 0 | 0.118 ns | | | B |
+| column_offset, gain_mismatch, inl, model_agreement | | open | | | model not built |
+| clock_1mhz (stretch) | at most 2 LSB | not measured | | | stopped in run B to free the cores |
+
+Power in brackets is printed at the other corners but judged at tt only. The codes and the
+reset levels behind the errors are in the channel note. Every open item, with its reason, is in
+signoff/pending.
 
 ## Sign-off
 

@@ -23,7 +23,27 @@ full swing comes closest to the lower end of the span (VREF − 300 mV = 0.20 V)
 
 ## Results
 
-RESULTS_CHANNEL
+Codes from the schematic, run T (tt, commit 5db1cc3) and run B (ss_cold and ff_hot, commit
+5ddcda6); see the README for the commands. The ideal code is the difference of the averaged column
+voltage over the two windows, divided by 4.6875 mV. Every frame passed the swing, reset-level and
+first-cycle checks.
+
+| Corner | Level | Swing (mV) | Reset level (V) | Code | Ideal | Error (LSB) | CPU (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 10% | 40.0 | 0.7052 | 8 | 8.53 | -0.53 | 3512 |
+| tt | 50% | 201.2 | 0.7052 | 43 | 42.92 | +0.08 | 3484 |
+| tt | 90% | 362.5 | 0.7052 | 77 | 77.33 | -0.33 | 3488 |
+| ss_cold | 10% | 39.7 | 0.6992 | 9 | 8.46 | +0.54 | 1062 |
+| ss_cold | 50% | 200.7 | 0.6992 | 43 | 42.81 | +0.19 | 1150 |
+| ss_cold | 90% | 361.7 | 0.6992 | 76 | 77.17 | -1.17 | 1186 |
+| ff_hot | 10% | 40.3 | 0.6864 | 9 | 8.60 | +0.40 | 3147 |
+| ff_hot | 50% | 201.9 | 0.6864 | 42 | 43.08 | -1.08 | 3146 |
+| ff_hot | 90% | 363.6 | 0.6864 | 76 | 77.58 | -1.57 | 3146 |
+| ff_hot | 100% | 404.1 | 0.6864 | 85 | 86.20 | -1.20 | 3043 |
+
+Channel power, pixel supply excluded, is 0.395 uW at tt, 0.198 uW at ss_cold
+and 0.807 uW at ff_hot. The CPU times are per frame, with the frames of three corners
+and other benches sharing 8 cores; tt and ff_hot run with chgtol at 1e-16 C.
 
 ## Design failures met
 
@@ -81,6 +101,6 @@ smaller chgtol costs more than twice the CPU time of a frame, so the channel ben
 ff_hot alone. The three tt frames of the next full run (with the separate Rin bypass) then stopped
 at 188.6 us, so it is now set at tt and ff_hot. ss_cold frames run whole without it.
 
-**CPU time.** A frame takes about 1300 s of CPU at tt (three frames in parallel with other runs),
-against a target of 360 s. The input stage of the OTA oscillates at about 1.8 MHz, and ngspice
-resolves every edge of it.
+**CPU time.** A frame takes about 3500 s of CPU at tt and 3150 s at ff_hot, both with chgtol at
+1e-16 C, and 1100 to 1200 s at ss_cold (runs T and B), against a target of 360 s. The input
+stage of the OTA oscillates at about 1.8 MHz, and ngspice resolves every edge of it.
