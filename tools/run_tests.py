@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """The project's test command: unit tests of the measurement code, then sign-off of each configuration."""
+import re
 import subprocess
 import sys
 import unittest
@@ -20,9 +21,14 @@ def signoff(config):
     process = subprocess.run(["signoff", "run", str(config)], cwd=ROOT, text=True,
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     print(process.stdout, flush=True)
-    lines = process.stdout.strip().splitlines()
+    return accepted(process.returncode, process.stdout)
+
+
+def accepted(returncode, output):
+    """A run counts as passed when it exits 0 and its last line is a PASS or OPEN verdict."""
+    lines = output.strip().splitlines()
     verdict = lines[-1] if lines else ""
-    return process.returncode == 0 and verdict in ("SIGNOFF PASS", "SIGNOFF OPEN")
+    return returncode == 0 and re.match(r"SIGNOFF (PASS|OPEN)( |$)", verdict) is not None
 
 
 def main():

@@ -54,7 +54,7 @@ chgtol was set at tt. The circuits are the same in both runs.
 | flow_setup_slack, worst of slow and fast Liberty, 5% derate | at least 0 | 1598.23 ns | | | B |
 | flow_hold_slack, same | at least 0 | 0.118 ns | | | B |
 | column_offset, gain_mismatch, inl, model_agreement | | open | | | model not built |
-| clock_1mhz (stretch) | at most 2 LSB | not measured | | | stopped in run B to free the cores |
+| clock_1mhz (stretch) | at most 2 LSB | not measured | | | CI run of 95f8a0d: column 2.67 mV off in the first reset cycle |
 
 Power in brackets is printed at the other corners but judged at tt only. The codes and the
 reset levels behind the errors are in the channel note. Every open item, with its reason, is in

@@ -45,6 +45,12 @@ Channel power, pixel supply excluded, is 0.395 uW at tt, 0.198 uW at ss_cold
 and 0.807 uW at ff_hot. The CPU times are per frame, with the frames of three corners
 and other benches sharing 8 cores; tt and ff_hot run with chgtol at 1e-16 C.
 
+At a 1 MHz clock (the stretch row clock_1mhz, CI run of commit 95f8a0d) the codes were 7, 42 and 75
+against 8.38, 42.74 and 77.11, and no error was printed: the column in the first cycle of the reset
+window sat 2.67 mV off its window average. The reset phase and the bypass are counted in cycles, so
+at 1 MHz the bypass lasts 13 us, under two of its 8 us time constants, and the column is still
+moving at t0.
+
 ## Design failures met
 
 **OTA inputs swapped.** The first channel run had integ_core's summing nodes on fiota's
