@@ -26,15 +26,19 @@ XRB5 b4 vss vss rhigh w=0.5u l=617.6u m=1 b=0
 XRD18 vss vss vss rhigh w=0.5u l=617.6u m=1 b=0
 
 * reset bypass of five of the six Rin units on each side
-* For the first cycles of the integrator reset, Rin is one unit (2 MOhm), so the summing-node common mode follows a
-* column step with Ru Cint = 8 us instead of 48 us. Both sides are bypassed, so the common mode that
-* the reset leaves is the one of conversion, (vinp + vinn)/2. The bypass opens two cycles before the
-* reset ends, because the column steps by the change of the Rin current times the follower's output
-* resistance (7 mV at ss_cold), and it must settle before the window starts.
+* For the first cycles of the integrator reset, Rin is one unit (2 MOhm), so the summing-node
+* common mode follows a column step with Ru Cint = 8 us instead of 48 us. Both sides are bypassed,
+* so the common mode that the reset leaves is the one of conversion, (vinp + vinn)/2. The bypass
+* opens two cycles before the reset ends, because the column steps by the change of the Rin
+* current times the follower's output resistance (7 mV at ss_cold), and it must settle before the
+* window starts.
 * l = 2 um keeps the off leakage in the fA range against 8 nA of signal at ff_hot
 XMbpn vinp bypon p5 vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+* PMOS half of the gate, same size, conducts with the column near its reset level, where the NMOS is nearly off
 XMbpp vinp bypb p5 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+* matched to XMbpn
 XMbnn vinn bypon n5 vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+* matched to XMbpp
 XMbnp vinn bypb n5 vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 
 * wire-load estimates

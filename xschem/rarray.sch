@@ -228,6 +228,7 @@ C {lab_pin.sym} 860 810 0 0 {name=l_Mbpp_20_30 lab=vinp}
 C {lab_pin.sym} 820 780 0 0 {name=l_Mbpp_-20_0 lab=bypb}
 C {lab_pin.sym} 860 750 0 0 {name=l_Mbpp_20_-30 lab=p5}
 C {lab_pin.sym} 860 780 0 0 {name=l_Mbpp_20_0 lab=vdd}
+T {PMOS half of the gate, same size, conducts with the column near its reset level, where the NMOS is nearly off} 880 705 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 780 0 0 {name=Mbnn
 w=0.5u
 l=2u
@@ -239,6 +240,7 @@ C {lab_pin.sym} 1280 750 0 0 {name=l_Mbnn_20_-30 lab=vinn}
 C {lab_pin.sym} 1240 780 0 0 {name=l_Mbnn_-20_0 lab=bypon}
 C {lab_pin.sym} 1280 810 0 0 {name=l_Mbnn_20_30 lab=n5}
 C {lab_pin.sym} 1280 780 0 0 {name=l_Mbnn_20_0 lab=vss}
+T {matched to XMbpn} 1300 705 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=Mbnp
 w=0.5u
 l=2u
@@ -250,6 +252,7 @@ C {lab_pin.sym} 1700 810 0 0 {name=l_Mbnp_20_30 lab=vinn}
 C {lab_pin.sym} 1660 780 0 0 {name=l_Mbnp_-20_0 lab=bypb}
 C {lab_pin.sym} 1700 750 0 0 {name=l_Mbnp_20_-30 lab=n5}
 C {lab_pin.sym} 1700 780 0 0 {name=l_Mbnp_20_0 lab=vdd}
+T {matched to XMbpp} 1720 705 0 0 0.18 0.18 {}
 C {capa.sym} 2100 780 0 0 {name=Cp1
 value=2f
 m=1}
