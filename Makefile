@@ -2,7 +2,7 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := pixel colload bias rarray dac fiota cmfb intcap comp lvlup
-SCHEMATICS := $(LEAVES:%=xschem/%.sch)
+TYPED := $(filter $(LEAVES),$(basename $(notdir $(wildcard design/*.spice))))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 COSIM := build/cosim/beadle_cosim.so
 RTL := rtl/beadle_seq.sv rtl/beadle_cosim.sv
@@ -12,9 +12,9 @@ export PDK := ihp-sg13g2
 
 all: netlists cosim channel
 
-# schematics are typed out from the hand-written leaf netlists and committed
-schematics: $(SCHEMATICS)
-xschem/%.sch: design/%.spice tools/spice2sch.py
+# Drawn schematics are the source. The others are still typed out of design/ and committed.
+schematics: $(TYPED:%=xschem/%.sch)
+$(TYPED:%=xschem/%.sch): xschem/%.sch: design/%.spice tools/spice2sch.py
 	$(PYTHON) tools/spice2sch.py $< $@
 
 netlists: $(NETLISTS)

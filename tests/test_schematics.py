@@ -1,5 +1,6 @@
 import re
 import sys
+import tomllib
 import unittest
 from pathlib import Path
 
@@ -8,7 +9,9 @@ sys.path.insert(0, str(ROOT / "tools"))
 import spice2sch  # noqa: E402
 
 LEVELS = {"integ_core", "channel"}
-LEAVES = sorted(p for p in (ROOT / "design").glob("*.spice") if p.stem not in LEVELS)
+CELLS = tomllib.loads((ROOT / "signoff/beadle.toml").read_text())["library"]["cells"]
+TYPED = sorted(p for p in (ROOT / "design").glob("*.spice") if p.stem not in LEVELS)
+DRAWN = sorted(cell for cell in CELLS if not (ROOT / "design" / f"{cell}.spice").exists())
 
 
 def device_lines(text):
@@ -21,19 +24,27 @@ def device_lines(text):
 
 
 class Schematics(unittest.TestCase):
-    def test_every_leaf_is_there(self):
-        self.assertEqual([p.stem for p in LEAVES],
-                         sorted(["pixel", "colload", "bias", "rarray", "dac", "fiota",
-                                 "cmfb", "intcap", "comp", "lvlup"]))
+    def test_every_leaf_has_one_source(self):
+        self.assertEqual(sorted([p.stem for p in TYPED] + DRAWN), sorted(CELLS))
+        for cell in CELLS:
+            with self.subTest(cell=cell):
+                self.assertTrue((ROOT / "xschem" / f"{cell}.sch").is_file())
+
+    def test_drawn_schematics_are_wired(self):
+        for cell in DRAWN:
+            with self.subTest(cell=cell):
+                text = (ROOT / "xschem" / f"{cell}.sch").read_text()
+                self.assertNotIn("typed out by", text)
+                self.assertRegex(text, re.compile(r"^N ", re.M))
 
     def test_committed_schematics_are_current(self):
-        for leaf in LEAVES:
+        for leaf in TYPED:
             with self.subTest(leaf=leaf.stem):
                 _, text = spice2sch.schematic(leaf.read_text())
                 self.assertEqual((ROOT / "xschem" / f"{leaf.stem}.sch").read_text(), text)
 
     def test_xschem_netlist_matches_the_leaf(self):
-        for leaf in LEAVES:
+        for leaf in TYPED:
             with self.subTest(leaf=leaf.stem):
                 netlist = (ROOT / "build/netlist" / f"{leaf.stem}.spice").read_text()
                 header = re.search(r"^\.subckt (.*)$", netlist, re.M).group(1).split()

@@ -4,118 +4,135 @@ K {}
 V {}
 S {}
 E {}
-T {colload: typed out by tools/spice2sch.py from design/colload.spice; edit that file} 0 -160 0 0 0.4 0.4 {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=col sim_pinnumber=1}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=ncol sim_pinnumber=2}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=vss sim_pinnumber=3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=Ml1
+P 4 5 0 -260 1280 -260 1280 520 0 520 0 -260 {}
+T {colload: column current sink, 10 x 50 nA} 60 -230 0 0 0.4 0.4 {}
+T {each copies five 10 nA reference units (l = 40 um, in bias);
+w = 1 um, l = 12 um fitted to 50 nA within 3% at every corner, saturated from 0.15 V} 260 -170 0 0 0.2 0.2 {}
+N 80 -100 1120 -100 {lab=col}
+N 80 120 1120 120 {lab=vss}
+N 80 0 280 0 {lab=ncol}
+C {iopin.sym} 80 -100 0 1 {name=p1 lab=col sim_pinnumber=1}
+C {ipin.sym} 80 0 0 0 {name=p2 lab=ncol sim_pinnumber=2}
+C {iopin.sym} 80 120 0 1 {name=p3 lab=vss sim_pinnumber=3}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=Ml1
 w=1u
 l=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l_Ml1_20_-30 lab=col}
-C {lab_pin.sym} -20 0 0 0 {name=l_Ml1_-20_0 lab=ncol}
-C {lab_pin.sym} 20 30 0 0 {name=l_Ml1_20_30 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l_Ml1_20_0 lab=vss}
-T {10 copies at 50 nA, w=1u l=12u carries 5 reference units within 3% at every corner (fitted), saturated from 0.15 V} 40 -75 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=Ml2
+N 320 -100 320 -30 {lab=col}
+N 320 0 320 30 {lab=vss}
+N 320 30 320 120 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 0 0 0 {name=Ml2
 w=1u
 l=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 0 {name=l_Ml2_20_-30 lab=col}
-C {lab_pin.sym} 400 0 0 0 {name=l_Ml2_-20_0 lab=ncol}
-C {lab_pin.sym} 440 30 0 0 {name=l_Ml2_20_30 lab=vss}
-C {lab_pin.sym} 440 0 0 0 {name=l_Ml2_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=Ml3
+N 520 -100 520 -30 {lab=col}
+N 520 0 520 30 {lab=vss}
+N 520 30 520 120 {lab=vss}
+N 460 0 480 0 {lab=ncol}
+C {lab_pin.sym} 460 0 0 0 {name=l2 lab=ncol}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 0 0 0 {name=Ml3
 w=1u
 l=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 0 {name=l_Ml3_20_-30 lab=col}
-C {lab_pin.sym} 820 0 0 0 {name=l_Ml3_-20_0 lab=ncol}
-C {lab_pin.sym} 860 30 0 0 {name=l_Ml3_20_30 lab=vss}
-C {lab_pin.sym} 860 0 0 0 {name=l_Ml3_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=Ml4
+N 720 -100 720 -30 {lab=col}
+N 720 0 720 30 {lab=vss}
+N 720 30 720 120 {lab=vss}
+N 660 0 680 0 {lab=ncol}
+C {lab_pin.sym} 660 0 0 0 {name=l3 lab=ncol}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=Ml4
 w=1u
 l=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 0 {name=l_Ml4_20_-30 lab=col}
-C {lab_pin.sym} 1240 0 0 0 {name=l_Ml4_-20_0 lab=ncol}
-C {lab_pin.sym} 1280 30 0 0 {name=l_Ml4_20_30 lab=vss}
-C {lab_pin.sym} 1280 0 0 0 {name=l_Ml4_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=Ml5
+N 920 -100 920 -30 {lab=col}
+N 920 0 920 30 {lab=vss}
+N 920 30 920 120 {lab=vss}
+N 860 0 880 0 {lab=ncol}
+C {lab_pin.sym} 860 0 0 0 {name=l4 lab=ncol}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=Ml5
 w=1u
 l=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 0 {name=l_Ml5_20_-30 lab=col}
-C {lab_pin.sym} 1660 0 0 0 {name=l_Ml5_-20_0 lab=ncol}
-C {lab_pin.sym} 1700 30 0 0 {name=l_Ml5_20_30 lab=vss}
-C {lab_pin.sym} 1700 0 0 0 {name=l_Ml5_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=Ml6
+N 1120 -100 1120 -30 {lab=col}
+N 1120 0 1120 30 {lab=vss}
+N 1120 30 1120 120 {lab=vss}
+N 1060 0 1080 0 {lab=ncol}
+C {lab_pin.sym} 1060 0 0 0 {name=l5 lab=ncol}
+N 80 240 1120 240 {lab=col}
+N 80 460 1120 460 {lab=vss}
+C {lab_pin.sym} 80 240 0 0 {name=l11 lab=col}
+C {lab_pin.sym} 80 460 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 340 0 0 {name=Ml6
 w=1u
 l=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 0 {name=l_Ml6_20_-30 lab=col}
-C {lab_pin.sym} 2080 0 0 0 {name=l_Ml6_-20_0 lab=ncol}
-C {lab_pin.sym} 2120 30 0 0 {name=l_Ml6_20_30 lab=vss}
-C {lab_pin.sym} 2120 0 0 0 {name=l_Ml6_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=Ml7
+N 320 240 320 310 {lab=col}
+N 320 340 320 370 {lab=vss}
+N 320 370 320 460 {lab=vss}
+N 260 340 280 340 {lab=ncol}
+C {lab_pin.sym} 260 340 0 0 {name=l6 lab=ncol}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 340 0 0 {name=Ml7
 w=1u
 l=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l_Ml7_20_-30 lab=col}
-C {lab_pin.sym} -20 260 0 0 {name=l_Ml7_-20_0 lab=ncol}
-C {lab_pin.sym} 20 290 0 0 {name=l_Ml7_20_30 lab=vss}
-C {lab_pin.sym} 20 260 0 0 {name=l_Ml7_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=Ml8
+N 520 240 520 310 {lab=col}
+N 520 340 520 370 {lab=vss}
+N 520 370 520 460 {lab=vss}
+N 460 340 480 340 {lab=ncol}
+C {lab_pin.sym} 460 340 0 0 {name=l7 lab=ncol}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 340 0 0 {name=Ml8
 w=1u
 l=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 440 230 0 0 {name=l_Ml8_20_-30 lab=col}
-C {lab_pin.sym} 400 260 0 0 {name=l_Ml8_-20_0 lab=ncol}
-C {lab_pin.sym} 440 290 0 0 {name=l_Ml8_20_30 lab=vss}
-C {lab_pin.sym} 440 260 0 0 {name=l_Ml8_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 260 0 0 {name=Ml9
+N 720 240 720 310 {lab=col}
+N 720 340 720 370 {lab=vss}
+N 720 370 720 460 {lab=vss}
+N 660 340 680 340 {lab=ncol}
+C {lab_pin.sym} 660 340 0 0 {name=l8 lab=ncol}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 340 0 0 {name=Ml9
 w=1u
 l=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 860 230 0 0 {name=l_Ml9_20_-30 lab=col}
-C {lab_pin.sym} 820 260 0 0 {name=l_Ml9_-20_0 lab=ncol}
-C {lab_pin.sym} 860 290 0 0 {name=l_Ml9_20_30 lab=vss}
-C {lab_pin.sym} 860 260 0 0 {name=l_Ml9_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 260 0 0 {name=Ml10
+N 920 240 920 310 {lab=col}
+N 920 340 920 370 {lab=vss}
+N 920 370 920 460 {lab=vss}
+N 860 340 880 340 {lab=ncol}
+C {lab_pin.sym} 860 340 0 0 {name=l9 lab=ncol}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 340 0 0 {name=Ml10
 w=1u
 l=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1280 230 0 0 {name=l_Ml10_20_-30 lab=col}
-C {lab_pin.sym} 1240 260 0 0 {name=l_Ml10_-20_0 lab=ncol}
-C {lab_pin.sym} 1280 290 0 0 {name=l_Ml10_20_30 lab=vss}
-C {lab_pin.sym} 1280 260 0 0 {name=l_Ml10_20_0 lab=vss}
+N 1120 240 1120 310 {lab=col}
+N 1120 340 1120 370 {lab=vss}
+N 1120 370 1120 460 {lab=vss}
+N 1060 340 1080 340 {lab=ncol}
+C {lab_pin.sym} 1060 340 0 0 {name=l10 lab=ncol}

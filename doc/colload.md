@@ -1,6 +1,6 @@
 # colload
 
-The column load is ten sg13_lv_nmos devices (w = 1 um, l = 12 um) in parallel from col to vss, with their gates on ncol. ncol is the gate of the bias cell's NMOS reference unit (w = 0.5 um, l = 40 um) carrying I_b/5, so each load device carries five reference currents and the column current is 10 I_b, 0.5 uA at tt. It follows rhigh like every other bias current.
+The column load is ten sg13_lv_nmos devices (w = 1 um, l = 12 um) in parallel from col to vss, with their gates on ncol. ncol is the gate of the bias cell's NMOS reference unit (w = 0.5 um, l = 40 um) carrying I_b/5, so each load device carries five reference currents and the column current is 10 I_b, 0.5 uA at tt. It follows rhigh like every other bias current. The cell is drawn in xschem/colload.sch, the source of its netlist.
 
 A width or length ratio of these long, narrow devices does not scale current exactly. A 5x-wide copy gave 52.7 nA at tt and 42.7 nA at ff_hot for a 50 nA target, and l = 8 um gave 35 nA. w = 1 um, l = 12 um carries 50.7, 49.2 and 51.7 nA per device at tt, ss (0 C) and ff (70 C) against a 10 nA, l = 40 um reference, so it was chosen by that fit. The column current only sets the reset level and the follower's bias, so 3% is ample.
 

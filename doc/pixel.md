@@ -1,6 +1,6 @@
 # pixel
 
-The pixel is a source follower (Msf, sg13_lv_nmos, w = 1 um, l = 16 um, drain at vpix, gate fd) and a row select (Mrs, w = 10 um, l = 1 um) between the follower's source and the column, with its gate rs at vddd. The photodiode and floating diffusion are a bench model, a capacitor on fd reset to vpix (1.2 V) and stepped down by the transfer.
+The pixel is a source follower (Msf, sg13_lv_nmos, w = 1 um, l = 16 um, drain at vpix, gate fd) and a row select (Mrs, w = 10 um, l = 1 um) between the follower's source and the column, with its gate rs at vddd. The photodiode and floating diffusion are a bench model, a capacitor on fd reset to vpix (1.2 V) and stepped down by the transfer. The cell is drawn in xschem/pixel.sch, the source of its netlist.
 
 ## Sizing
 
