@@ -2,7 +2,7 @@
 
 ## Design
 
-The level shifter moves the decision d from vdd (0.81 to 0.99 V) to vddd (1.08 to 1.32 V) for the logic. An inverter at vdd makes the complement of a, and a and its complement drive two NMOS pull-downs under a cross-coupled PMOS pair at vddd. The output inverter at vddd takes the node pulled down by a, so y follows a. The PMOS pair is long and narrow (w=0.15u, l=0.5u) so that the NMOS pull-downs (w=0.5u), with only 0.81 V on their gates at ss_cold, win the fight quickly. Every node rests at a rail, so no static current flows apart from leakage.
+The level shifter moves the decision d from vdd (0.81 to 0.99 V) to vddd (1.08 to 1.32 V) for the logic. An inverter at vdd makes the complement of a, and a and its complement drive two NMOS pull-downs under a cross-coupled PMOS pair at vddd. The output inverter at vddd takes the node pulled down by a, so y follows a. The PMOS pair is long and narrow (w=0.15u, l=0.5u) so that the NMOS pull-downs (w=0.5u), with only 0.81 V on their gates at ss_cold, win the fight quickly. Every node rests at a rail, so no static current flows apart from leakage. The cell is drawn in xschem/lvlup.sch, the source of its netlist.
 
 ## Ports
 
