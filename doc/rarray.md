@@ -25,7 +25,7 @@ For the first 13 cycles of the integrator reset, a transmission gate on each sid
 
 ## Placement order
 
-The netlist lists the 19 units in their row order, one dummy at each end:
+The schematic (xschem/rarray.sch, the source of the netlist) lists the 19 units in their row order, one dummy at each end, so the netlist does too:
 
 `D B P N P B N P N B N P N B P N P B D`
 
