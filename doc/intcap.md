@@ -2,7 +2,7 @@
 
 ## Design
 
-The cell holds the two integrating capacitors and their reset switches. Each Cint is a cap_cmim of 51.6 um by 51.6 um, which is 4.0 pF at the kit's 1.5 fF/um2 (4.4 pF at cap_wcs). The top plate is on the summing node (sump, sumn) and the bottom plate on the OTA output, so the bottom-plate parasitic loads the low-impedance side. The two capacitors take 5330 um2.
+The cell holds the two integrating capacitors and their reset switches. Each Cint is a cap_cmim of 51.6 um by 51.6 um, which is 4.0 pF at the kit's 1.5 fF/um2 (4.4 pF at cap_wcs). The top plate is on the summing node (sump, sumn) and the bottom plate on the OTA output, so the bottom-plate parasitic loads the low-impedance side. The two capacitors take 5330 um2. The cell is drawn in xschem/intcap.sch, the source of its netlist.
 
 Each reset path is a T-switch, two transmission gates in series, one from sump to sumn and one from outp to outn. Shorting the two summing nodes and the two outputs clears the differential charge of the capacitors and leaves their common-mode charge alone, so the summing nodes stay at (col + vref)/2 through the reset. A reset from each summing node to its own output would pull the summing nodes to the output common mode of 0.45 V instead, and the column load through Rin would then step at every phase start (see the channel note). While the reset is off, a small hold gate ties each middle node to vcm, so the outer gates see only the difference between their node and vcm. rst arrives at vddd level and drives two inverters at vdd (rstb, rston). A rst above vdd keeps the first inverter's PMOS off. A second pair of minimum inverters turns byp, also at vddd level, into bypon and bypb for the Rin bypass in rarray.
 
@@ -45,3 +45,5 @@ When the reset is released, the gate charge of the wide switches pulls the middl
 The first switches (10 um, PMOS wells at vdd) had an R_on of 127 kOhm per gate at 0.45 V and ss_cold, and with the wells on the middle node the series path still reached 177 kOhm at 0.39 V. Widening every switch device to 30 um brought the worst case to 56 kOhm.
 
 The first vcm generator used equal inner devices (w=0.5u, l=0.5u). With two starving sources in series and both in saturation, the node settles where their output resistances balance, and vcm fell to 0.23 V at ff_hot. Short inner devices with a wider PMOS moved it to 0.37 to 0.50 V over the corners.
+
+The first hand drawing of the cell left the middle nodes of both T-switches without a label, so the wire loads Cmids and Cmido sat on nets of their own. Netgen's comparison with the earlier netlist reported the mismatch before the old netlist was removed, and the labels mids and mido were added.
