@@ -2,7 +2,7 @@
 
 ## Design
 
-The comparator is a double-tail design that decides at every rising edge of clk. The vddd-level clock is buffered at vdd by two inverters (clkb, clkv). While clk is low, the first stage is precharged (fp and fn at vdd) and the second stage is held in reset, because fp and fn keep the latch outputs op and on at vss through the reset devices. When clk rises, the tail switch pulls the input pair's sources low and fp and fn fall at rates set by inp and inn. The faster node releases its side of the latch first, so op rises when inp is above inn. The PMOS tail of the latch is switched by clkb. After the decision both fp and fn discharge completely and no static current flows in either phase.
+The comparator is a double-tail design that decides at every rising edge of clk. The vddd-level clock is buffered at vdd by two inverters (clkb, clkv). While clk is low, the first stage is precharged (fp and fn at vdd) and the second stage is held in reset, because fp and fn keep the latch outputs op and on at vss through the reset devices. When clk rises, the tail switch pulls the input pair's sources low and fp and fn fall at rates set by inp and inn. The faster node releases its side of the latch first, so op rises when inp is above inn. The PMOS tail of the latch is switched by clkb. After the decision both fp and fn discharge completely and no static current flows in either phase. The cell is drawn in xschem/comp.sch, the source of its netlist.
 
 The input pair (w=2u, l=0.5u) runs near 1 uA at the 0.45 V common mode, which gives a decision within about 2 ns at tt. The inn device is drawn 1% wider than the inp device. This sets a systematic offset of about 0.3 mV, so an exactly zero input (at the start of a phase both integrator outputs are equal) resolves to d = 0 within a few nanoseconds instead of resting at the latch's metastable point. Mismatch offset is larger than this skew and is cancelled by the digital CDS.
 
