@@ -44,7 +44,7 @@ flow:
 	sh bench/flow.sh
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m unittest discover -s tests -t .
 
 signoff: netlists cosim
 	signoff run signoff/beadle.toml

@@ -61,5 +61,6 @@ let step_na = (ib1 - ib0)*1e9
 echo "overshoot_pct = $&overshoot_pct"
 echo "step_na = $&step_na"
 wrdata step.txt ib v(xbias.pg) v(rb)
+rusage time
 .endc
 .end

@@ -15,8 +15,12 @@ RELEASE = 30e-6
 FRAME_CYCLES = 288
 
 
-# the charges on the nanoampere nodes are a few fC; the default chgtol stalls these corners
-FINE_CHARGE_CORNERS = {"tt", "ff_hot"}
+# Simulator settings of the frames. The fast ones are the bench's own, the fine ones are those of the
+# first sign-off runs, kept for `make channel-fine`, which checks that both give the same codes.
+SETTINGS = {
+    "fast": ".option xtrtol=7 chgtol=3e-15",
+    "fine": ".option chgtol=1e-16",
+}
 
 
 def spiceinit(folder):
@@ -68,6 +72,7 @@ rirefp vdd irefp 10meg
 .control
 dc vfd 1.2 0.5 -0.002
 wrdata transfer.txt v(col)
+rusage time
 .endc
 .end
 """
@@ -88,6 +93,23 @@ wrdata transfer.txt v(col)
         else:
             raise SystemExit(f"the pixel cannot reach a column level of {target:.3f} V")
     return reset, steps
+
+
+def stimulus(period, release, stop):
+    """d_source lines for the logic: clock rising at period/4 + k period, reset released at release."""
+    if not (period > 0 and 0 <= release < stop):
+        raise ValueError(f"no stimulus for period {period}, release {release}, stop {stop}")
+    events = [(release, 1, 1)]
+    rise = period / 4
+    while rise <= stop:
+        events += [(rise, 0, 1), (rise + period / 2, 0, 0)]
+        rise += period
+    state = [0, 0]
+    lines = ["0 0s 0s"]
+    for time, which, level in sorted(events):
+        state[which] = level
+        lines.append(f"{time:.9e} {state[0]}s {state[1]}s")
+    return "\n".join(lines) + "\n"
 
 
 def parse_levels(text):
@@ -119,17 +141,22 @@ def main():
     reset, steps = pixel_levels(base, levels)
     print(f"pixel_reset_v = {reset:.5f}")
 
+    stop = RELEASE + (FRAME_CYCLES + 3) * period
     frame = (ROOT / "bench/channel_frame.sp").read_text().split("\n", 1)[1]
-    options = ".option chgtol=1e-16" if os.environ["SIGNOFF_CORNER"] in FINE_CHARGE_CORNERS else ""
+    settings = os.environ.get("BEADLE_FRAME_SETTINGS", "fast")
+    if settings not in SETTINGS:
+        raise SystemExit(f"BEADLE_FRAME_SETTINGS is {settings!r}, not one of {', '.join(SETTINGS)}")
     processes = {}
     for percent in levels:
         deck = header(f"Beadle channel frame at {percent}%") + "\n".join([
-            f".param period={period:.6e} t_release={RELEASE:.6e}",
-            f".param t_stop={RELEASE + (FRAME_CYCLES + 3) * period:.6e} fd_step={steps[percent]:.6f}",
+            f".param period={period:.6e} t_stop={stop:.6e} fd_step={steps[percent]:.6f}",
             f'.model logic d_cosim simulation="{cosim}"',
-            options,
+            SETTINGS[settings],
             frame])
-        processes[percent] = run(base / f"level{percent}", deck)
+        folder = base / f"level{percent}"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "stimulus.txt").write_text(stimulus(period, RELEASE, stop))
+        processes[percent] = run(folder, deck)
 
     frames, failed = {}, []
     for percent, process in processes.items():
@@ -149,6 +176,8 @@ def main():
         print(f"ideal{percent}_lsb = {result['ideal_lsb']:.3f}")
         print(f"swing{percent}_mv = {result['swing_v'] * 1e3:.2f}")
         print(f"reset{percent}_v = {result['reset_v']:.4f}")
+        print(f"cm_reset{percent}_v = {result['cm_reset_v']:.4f}")
+        print(f"cm_signal{percent}_v = {result['cm_signal_v']:.4f}")
         for check in result["checks"]:
             print(f"# level {percent}%: no code error printed, {check}")
     if failed:

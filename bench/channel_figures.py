@@ -11,7 +11,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIELDS = {
     "t0_reset": 1, "t0_signal": 1, "t_valid": 1,
     "vcol_reset": 1, "vcol_signal": 1, "vcol_reset_first": 1, "vcol_signal_first": 1,
-    "code_bits": CODE_BITS, "logic_level": 1,
+    "cm_reset": 1, "cm_signal": 1, "code_bits": CODE_BITS, "logic_level": 1,
     "supply_vdd": 2, "supply_vddh": 2, "supply_vddd": 2, "supply_vref": 2,
 }
 
@@ -64,6 +64,7 @@ def frame(record, swing_target):
     code = code_of(record["code_bits"], record["logic_level"])
     swing = record["vcol_reset"] - record["vcol_signal"]
     result = {"code": code, "swing_v": swing, "reset_v": record["vcol_reset"],
+              "cm_reset_v": record["cm_reset"], "cm_signal_v": record["cm_signal"],
               "ideal_lsb": swing / LSB, "power_uw": power_uw(record), "checks": []}
     if abs(swing - swing_target) > SWING_TOLERANCE * abs(swing_target):
         result["checks"].append(f"swing {swing * 1e3:.1f} mV is not within 5% of {swing_target * 1e3:.0f} mV")

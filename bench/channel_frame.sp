@@ -1,6 +1,6 @@
 Beadle channel, one frame with the cosimulated logic
 * Included by bench/channel.py after the corner header, the cells and these parameters:
-* period, t_release, t_stop, fd_step, and the d_cosim model 'logic'.
+* period, t_stop, fd_step, and the d_cosim model 'logic'. channel.py also writes stimulus.txt.
 
 * supplies and reference
 vvdd vdd 0 {vdd}
@@ -10,12 +10,16 @@ vvpix vpix 0 1.2
 vvref vref_source 0 0.5
 rvref vref_source vref 1k
 
-* clock at the logic level, 5 ns edges, through the buffer's source impedance
-vclk clk_source 0 pulse(0 {vddd} {period/4} 5n 5n {period/2-5n} {period})
-rclk clk_source clk 200
+* Clock and logic reset come from stimulus.txt, which channel.py writes, so the sequencer reads
+* its clock edges as events. Sensing the analog clock through an adc_bridge instead made every
+* clock edge a threshold crossing that d_cosim had to catch up with.
+astimulus [clk_digital rst_n_digital] stimulus
+.model stimulus d_source(input_file="stimulus.txt")
 
-* logic reset, released once the bias has started
-vrst rst_source 0 pwl(0 0 {t_release} 0 {t_release+5n} {vddd})
+* clock at the logic level, 5 ns edges, through the buffer's source impedance
+abridge_clk [clk_digital] [clk_source] clockbridge
+.model clockbridge dac_bridge(out_low=0 out_high={vddd} t_rise=5n t_fall=5n)
+rclk clk_source clk 200
 
 * floating diffusion: reset to vpix, stepped down by fd_step at the transfer
 apullup one_digital pullup
@@ -34,7 +38,7 @@ ccol col 0 2p
 xchannel col vref clk integrator_reset rin_bypass decision vdd vddh vddd 0 channel
 
 * logic in d_cosim
-abridge_in [clk rst_source decision] [clk_digital rst_n_digital decision_digital] tologic
+abridge_in [decision] [decision_digital] tologic
 .model tologic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n)
 alogic [clk_digital rst_n_digital decision_digital]
 + [rin_bypass_digital integrator_reset_digital pixel_reset_digital transfer_digital row_select_digital phase_digital
@@ -75,6 +79,9 @@ meas tran vcol_reset avg v(col) from=$&t0_reset to=$&t1_reset
 meas tran vcol_signal avg v(col) from=$&t0_signal to=$&t1_signal
 meas tran vcol_reset_first avg v(col) from=$&t0_reset to=$&t1_first_reset
 meas tran vcol_signal_first avg v(col) from=$&t0_signal to=$&t1_first_signal
+let cmout = (v(xchannel.outp) + v(xchannel.outn)) / 2
+meas tran cm_reset avg cmout from=$&t0_reset to=$&t1_first_reset
+meas tran cm_signal avg cmout from=$&t0_signal to=$&t1_first_signal
 meas tran ivdd avg i(vvdd) from=$&t0_reset to=$&t1_signal
 meas tran ivddh avg i(vvddh) from=$&t0_reset to=$&t1_signal
 meas tran ivddd avg i(vvddd) from=$&t0_reset to=$&t1_signal
@@ -95,6 +102,8 @@ echo "vcol_reset = $&vcol_reset"
 echo "vcol_signal = $&vcol_signal"
 echo "vcol_reset_first = $&vcol_reset_first"
 echo "vcol_signal_first = $&vcol_signal_first"
+echo "cm_reset = $&cm_reset"
+echo "cm_signal = $&cm_signal"
 echo "code_bits = $&b8 $&b7 $&b6 $&b5 $&b4 $&b3 $&b2 $&b1 $&b0"
 echo "logic_level = $&vddd_level"
 echo "supply_vdd = $&vdd_level $&ivdd"
@@ -102,5 +111,6 @@ echo "supply_vddh = $&vddd_level $&ivddh"
 echo "supply_vddd = $&vddd_level $&ivddd"
 echo "supply_vref = 0.5 $&ivref"
 wrdata frame.txt v(col) v(decision) v(xchannel.outp) v(xchannel.outn)
+rusage time
 .endc
 .end

@@ -55,5 +55,6 @@ let noise_lsb = vn_col/4.6875m
 let noise_uv = vn_col*1e6
 echo "noise_uv = $&noise_uv"
 echo "noise_lsb = $&noise_lsb"
+rusage time
 .endc
 .end

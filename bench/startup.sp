@@ -72,5 +72,6 @@ echo "settle_us = $&settle_us"
 echo "ib_na = $&ib_na"
 echo "ib_ratio = $&ib_ratio"
 wrdata ib.txt ib v(xbias.pg) v(xbias.x) v(vdd) v(ncol)
+rusage time
 .endc
 .end

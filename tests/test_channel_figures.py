@@ -20,6 +20,11 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(result["ideal_lsb"], 76.8, places=6)
         self.assertAlmostEqual(result["error_lsb"], 0.2, places=6)
 
+    def test_output_common_mode_of_each_window(self):
+        result = figures.frame(read("frame_90_known.log"), 0.36)
+        self.assertAlmostEqual(result["cm_reset_v"], 0.452)
+        self.assertAlmostEqual(result["cm_signal_v"], 0.447)
+
     def test_negative_code_keeps_its_sign(self):
         result = figures.frame(read("frame_negative.log"), -0.014)
         self.assertEqual(result["code"], -3)

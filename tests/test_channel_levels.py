@@ -28,5 +28,40 @@ class Levels(unittest.TestCase):
                 channel.parse_levels(text)
 
 
+class Stimulus(unittest.TestCase):
+    @staticmethod
+    def rows(text):
+        return [(float(line.split()[0]), line.split()[1], line.split()[2]) for line in text.splitlines()]
+
+    def test_clock_edges_and_release(self):
+        rows = self.rows(channel.stimulus(2e-6, 30e-6, 40e-6))
+        self.assertEqual(rows[0], (0.0, "0s", "0s"))
+        rises = [t for (t, clock, _), (_, before, _) in zip(rows[1:], rows) if clock == "1s" and before == "0s"]
+        falls = [t for (t, clock, _), (_, before, _) in zip(rows[1:], rows) if clock == "0s" and before == "1s"]
+        self.assertAlmostEqual(rises[0], 0.5e-6)
+        self.assertAlmostEqual(falls[0], 1.5e-6)
+        self.assertAlmostEqual(rises[1] - rises[0], 2e-6)
+        self.assertEqual(len(rises), 20)
+        release = [row for row in rows if row[0] == 30e-6]
+        self.assertEqual(release, [(30e-6, "0s", "1s")])
+        self.assertTrue(all(reset == "0s" for t, _, reset in rows if t < 30e-6))
+        self.assertTrue(all(reset == "1s" for t, _, reset in rows if t >= 30e-6))
+
+    def test_one_megahertz_halves_the_period(self):
+        rows = self.rows(channel.stimulus(1e-6, 30e-6, 40e-6))
+        rises = [t for (t, clock, _), (_, before, _) in zip(rows[1:], rows) if clock == "1s" and before == "0s"]
+        self.assertAlmostEqual(rises[0], 0.25e-6)
+        self.assertAlmostEqual(rises[1] - rises[0], 1e-6)
+
+    def test_times_rise(self):
+        times = [row[0] for row in self.rows(channel.stimulus(2e-6, 30e-6, 100e-6))]
+        self.assertEqual(times, sorted(times))
+
+    def test_bad_timing_fails(self):
+        for period, release, stop in ((0, 30e-6, 40e-6), (-2e-6, 30e-6, 40e-6), (2e-6, 50e-6, 40e-6)):
+            with self.assertRaises(ValueError):
+                channel.stimulus(period, release, stop)
+
+
 if __name__ == "__main__":
     unittest.main()

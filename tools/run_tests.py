@@ -7,6 +7,8 @@ import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import cpu_table  # noqa: E402
 
 
 def unit_tests():
@@ -21,6 +23,12 @@ def signoff(config):
     process = subprocess.run(["signoff", "run", str(config)], cwd=ROOT, text=True,
                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
     print(process.stdout, flush=True)
+    spec = ROOT / "build/signoff" / config.stem / "spec"
+    if spec.is_dir():
+        print(f"== CPU seconds of the ngspice runs of {config}")
+        print(cpu_table.render(*cpu_table.collect(spec)), flush=True)
+    else:
+        print(f"== no run folder {spec.relative_to(ROOT)}, so no CPU table")
     return accepted(process.returncode, process.stdout)
 
 

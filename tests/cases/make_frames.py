@@ -14,6 +14,7 @@ def log(code, reset=0.68, signal=0.32, reset_first=None, signal_first=None, drop
         "vcol_reset": f"{reset}", "vcol_signal": f"{signal}",
         "vcol_reset_first": f"{reset if reset_first is None else reset_first}",
         "vcol_signal_first": f"{signal if signal_first is None else signal_first}",
+        "cm_reset": "0.452", "cm_signal": "0.447",
         "code_bits": bits(code), "logic_level": "1.2",
         "supply_vdd": "0.9 -5.0e-07", "supply_vddh": "1.2 -1.0e-07",
         "supply_vddd": "1.2 -1.0e-08", "supply_vref": "0.5 2.0e-08",
