@@ -3,12 +3,16 @@ Integrator OTA in the integrator at a 90% level: decision delay, supply current,
 .option method=gear reltol=1e-4
 
 vsup vdd 0 {vdd}
+vsuph vddh 0 {vddd}
 
-* bias stand-ins
-istarven vdd nstarve 20n
-xrefn nstarve nstarve 0 0 sg13_lv_nmos w=0.5u l=5u ng=1 m=1
-istarvep pstarve 0 20n
-xrefp pstarve pstarve vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+* bias from vref through the channel's 1 kOhm, loaded by Rb in rarray and the column load; the
+* dac below is its other load
+vref_source vref_source 0 0.5
+rvref vref_source vrefb 1k
+xbias vrefb rb irefn irefp ncol nstarve pstarve vdd 0 bias
+xrb vrefb vrefb vrefb vrefb rb 0 vdd vdd 0 rarray
+xcolload colhold ncol 0 colload
+vcolhold colhold 0 0.7
 
 * input sources at the 90% level, 10 kOhm source impedance
 vcol col 0 0.32
@@ -32,11 +36,14 @@ xcm outp outn cmc nstarve pstarve vddc 0 cmfb
 xcompp 0 outn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xcompn 0 outp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
-* DAC stand-in, 12.5 nA units with 20 ns edges, d = 1 in one period of five to balance the
-* 7.5 nA that Rin (12 MOhm) draws at this level. d = 1 sinks I_D from sump and sources it into sumn.
-idacp sump 0 pulse(-12.5n 12.5n 1.05u 20n 20n 1.98u 10u)
-idacn 0 sumn pulse(-12.5n 12.5n 1.05u 20n 20n 1.98u 10u)
-.ic v(xdut.clp)=0.45 v(xdut.cln)=0.45 v(xdut.q)=0 v(outp)=0.45 v(outn)=0.45
+* dac with d = 1 in one period of five, which balances the 7.5 nA that Rin (12 MOhm) draws at
+* this level; d = 1 sinks I_D from sump and sources it into sumn. 20 ns edges through 1 kOhm.
+vd dsource 0 pulse(0 {vdd} 1.05u 20n 20n 1.98u 10u)
+vdb dbsource 0 pulse({vdd} 0 1.05u 20n 20n 1.98u 10u)
+rd dsource d 1k
+rdb dbsource db 1k
+xdac sump sumn d db irefn irefp vdd vddh 0 dac
+.ic v(xdut.clp)={vdd/2} v(xdut.cln)={vdd/2} v(xdut.q)=0 v(outp)={vdd/2} v(outn)={vdd/2}
 
 .save v(vdd) v(sump) v(sumn) v(outp) v(outn) v(xdut.x1) v(xdut.z1) v(xdut.q) i(vmeasf) i(vmeasc)
 

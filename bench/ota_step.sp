@@ -3,15 +3,27 @@ Integrator OTA as a unity-gain differential follower, 50 mV step at three input 
 .option method=gear reltol=1e-4
 
 vsup vdd 0 {vdd}
+vsuph vddh 0 {vddd}
 
-* one follower with its own bias stand-ins, cmfb and comparator input stand-in
+* One bias serves the three followers. It takes vref through the channel's 1 kOhm and is loaded
+* by Rb in rarray, the dac with d = 1 and the column load (dac outputs and column line held by
+* fixtures). Sharing it triples the gate load on nstarve and pstarve against the channel, and
+* saves two thirds of the bias and load devices in this long run.
+vref_source vref_source 0 0.5
+rvref vref_source vref 1k
+xbias vref rb irefn irefp ncol nstarve pstarve vdd 0 bias
+xrb vref vref vref vref rb 0 vdd vdd 0 rarray
+xdac hold hold d db irefn irefp vdd vddh 0 dac
+rd vdd d 1k
+rdb db 0 1k
+vhold hold 0 0.5
+xcolload colhold ncol 0 colload
+vcolhold colhold 0 0.7
+
+* one follower with cmfb and the comparator input stand-in
 * The step sources sit in the feedback wires (outp to inn, outn to inp), so the settled
 * differential output is twice the step. shift sets the input CM against the output CM.
-.subckt follower vdd step shift=0
-istarven vdd nstarve 20n
-xrefn nstarve nstarve 0 0 sg13_lv_nmos w=0.5u l=5u ng=1 m=1
-istarvep pstarve 0 20n
-xrefp pstarve pstarve vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+.subckt follower vdd nstarve pstarve step shift=0
 xdut inp inn outp outn cmc nstarve pstarve vdd 0 fiota
 xcm outp outn cmc nstarve pstarve vdd 0 cmfb
 xcompp 0 outn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
@@ -22,23 +34,23 @@ efbp inp fbp step 0 1
 vfbp fbp outn dc {shift}
 .ends follower
 
-* +-25 mV step, 20 ns edges, up at 40 us and down at 60 us
-vstep step 0 pwl(0 0 40u 0 40.02u 25m 60u 25m 60.02u 0)
+* +-25 mV step, 20 ns edges, up at 25 us and down at 45 us
+vstep step 0 pwl(0 0 25u 0 25.02u 25m 45u 25m 45.02u 0)
 
-xlow vdd step follower shift=-0.11
-xmid vdd step follower shift=0
-xhigh vdd step follower shift=0.19
+xlow vdd nstarve pstarve step follower shift=-0.11
+xmid vdd nstarve pstarve step follower shift=0
+xhigh vdd nstarve pstarve step follower shift=0.19
 
 * start the CL nodes at the CM and the C-element low, to skip a long start-up
-.ic v(xlow.xdut.clp)=0.45 v(xlow.xdut.cln)=0.45 v(xlow.xdut.q)=0
-.ic v(xmid.xdut.clp)=0.45 v(xmid.xdut.cln)=0.45 v(xmid.xdut.q)=0
-.ic v(xhigh.xdut.clp)=0.45 v(xhigh.xdut.cln)=0.45 v(xhigh.xdut.q)=0
+.ic v(xlow.xdut.clp)={vdd/2} v(xlow.xdut.cln)={vdd/2} v(xlow.xdut.q)=0
+.ic v(xmid.xdut.clp)={vdd/2} v(xmid.xdut.cln)={vdd/2} v(xmid.xdut.q)=0
+.ic v(xhigh.xdut.clp)={vdd/2} v(xhigh.xdut.cln)={vdd/2} v(xhigh.xdut.q)=0
 
 .save v(step) v(xlow.outp) v(xlow.outn) v(xmid.outp) v(xmid.outn) v(xhigh.outp) v(xhigh.outn)
 .save v(xlow.inp) v(xlow.inn) v(xmid.inp) v(xmid.inn) v(xhigh.inp) v(xhigh.inn)
 
 .control
-tran 2n 80u
+tran 2n 65u
 
 * overshoot of the differential output against its settled value, both edges
 let dout_xlow = v(xlow.outp) - v(xlow.outn)
@@ -55,12 +67,12 @@ foreach case xlow xmid xhigh
   let peak = 1
   let dip = 1
   let incm = 0
-  meas tran base avg dout_$case from=35u to=40u
-  meas tran high avg dout_$case from=55u to=60u
-  meas tran back avg dout_$case from=75u to=80u
-  meas tran peak max dout_$case from=40u to=60u
-  meas tran dip min dout_$case from=60u to=80u
-  meas tran incm avg incm_$case from=35u to=40u
+  meas tran base avg dout_$case from=20u to=25u
+  meas tran high avg dout_$case from=40u to=45u
+  meas tran back avg dout_$case from=60u to=65u
+  meas tran peak max dout_$case from=25u to=45u
+  meas tran dip min dout_$case from=45u to=65u
+  meas tran incm avg incm_$case from=20u to=25u
   * a step that does not settle within 5% of 50 mV gives no stability figure, so 1000 is printed
   let ovs = 1000
   if abs(1000 * (high - base) - 50) < 2.5

@@ -145,16 +145,6 @@ XRisop clp outp vss rhigh w=0.5u l=62u m=1 b=0
 * matched to XRisop
 XRison cln outn vss rhigh w=0.5u l=62u m=1 b=0
 
-* common-mode correction
-* fixed CM sink, 15 nA a side at tt (10 nA ss_cold, 21 nA ff_hot), narrow-width effect
-XMcmsp clp nstarve vss vss sg13_lv_nmos w=0.25u l=5u ng=1 m=1
-* matched to XMcmsp
-XMcmsn cln nstarve vss vss sg13_lv_nmos w=0.25u l=5u ng=1 m=1
-* CM source 1:1 from the cmc diode in cmfb, equal to the fixed sink at balance
-XMcmop clp cmc vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
-* matched to XMcmop
-XMcmon cln cmc vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
-
 * wire-load estimates
 Ctailp tailp vss 1f
 Ctp tp vss 1f

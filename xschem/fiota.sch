@@ -702,242 +702,194 @@ spiceprefix=X}
 C {lab_pin.sym} 1260 2310 0 0 {name=l_Rison_0_-30 lab=cln}
 C {lab_pin.sym} 1260 2370 0 0 {name=l_Rison_0_30 lab=outn}
 T {matched to XRisop} 1300 2265 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2340 0 0 {name=Mcmsp
-w=0.25u
-l=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1700 2310 0 0 {name=l_Mcmsp_20_-30 lab=clp}
-C {lab_pin.sym} 1660 2340 0 0 {name=l_Mcmsp_-20_0 lab=nstarve}
-C {lab_pin.sym} 1700 2370 0 0 {name=l_Mcmsp_20_30 lab=vss}
-C {lab_pin.sym} 1700 2340 0 0 {name=l_Mcmsp_20_0 lab=vss}
-T {common-mode correction fixed CM sink, 15 nA a side at tt (10 nA ss_cold, 21 nA ff_hot), narrow-width effect} 1720 2265 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2340 0 0 {name=Mcmsn
-w=0.25u
-l=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 2310 0 0 {name=l_Mcmsn_20_-30 lab=cln}
-C {lab_pin.sym} 2080 2340 0 0 {name=l_Mcmsn_-20_0 lab=nstarve}
-C {lab_pin.sym} 2120 2370 0 0 {name=l_Mcmsn_20_30 lab=vss}
-C {lab_pin.sym} 2120 2340 0 0 {name=l_Mcmsn_20_0 lab=vss}
-T {matched to XMcmsp} 2140 2265 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mcmop
-w=0.5u
-l=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 20 2630 0 0 {name=l_Mcmop_20_30 lab=clp}
-C {lab_pin.sym} -20 2600 0 0 {name=l_Mcmop_-20_0 lab=cmc}
-C {lab_pin.sym} 20 2570 0 0 {name=l_Mcmop_20_-30 lab=vdd}
-C {lab_pin.sym} 20 2600 0 0 {name=l_Mcmop_20_0 lab=vdd}
-T {CM source 1:1 from the cmc diode in cmfb, equal to the fixed sink at balance} 40 2525 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2600 0 0 {name=Mcmon
-w=0.5u
-l=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 440 2630 0 0 {name=l_Mcmon_20_30 lab=cln}
-C {lab_pin.sym} 400 2600 0 0 {name=l_Mcmon_-20_0 lab=cmc}
-C {lab_pin.sym} 440 2570 0 0 {name=l_Mcmon_20_-30 lab=vdd}
-C {lab_pin.sym} 440 2600 0 0 {name=l_Mcmon_20_0 lab=vdd}
-T {matched to XMcmop} 460 2525 0 0 0.18 0.18 {}
-C {capa.sym} 840 2600 0 0 {name=Ctailp
+C {capa.sym} 1680 2340 0 0 {name=Ctailp
 value=1f
 m=1}
-C {lab_pin.sym} 840 2570 0 0 {name=l_Ctailp_0_-30 lab=tailp}
-C {lab_pin.sym} 840 2630 0 0 {name=l_Ctailp_0_30 lab=vss}
-T {wire-load estimates} 880 2525 0 0 0.18 0.18 {}
-C {capa.sym} 1260 2600 0 0 {name=Ctp
+C {lab_pin.sym} 1680 2310 0 0 {name=l_Ctailp_0_-30 lab=tailp}
+C {lab_pin.sym} 1680 2370 0 0 {name=l_Ctailp_0_30 lab=vss}
+T {wire-load estimates} 1720 2265 0 0 0.18 0.18 {}
+C {capa.sym} 2100 2340 0 0 {name=Ctp
 value=1f
 m=1}
-C {lab_pin.sym} 1260 2570 0 0 {name=l_Ctp_0_-30 lab=tp}
-C {lab_pin.sym} 1260 2630 0 0 {name=l_Ctp_0_30 lab=vss}
-C {capa.sym} 1680 2600 0 0 {name=Ctailn
+C {lab_pin.sym} 2100 2310 0 0 {name=l_Ctp_0_-30 lab=tp}
+C {lab_pin.sym} 2100 2370 0 0 {name=l_Ctp_0_30 lab=vss}
+C {capa.sym} 0 2600 0 0 {name=Ctailn
 value=1f
 m=1}
-C {lab_pin.sym} 1680 2570 0 0 {name=l_Ctailn_0_-30 lab=tailn}
-C {lab_pin.sym} 1680 2630 0 0 {name=l_Ctailn_0_30 lab=vss}
-C {capa.sym} 2100 2600 0 0 {name=Ctn
+C {lab_pin.sym} 0 2570 0 0 {name=l_Ctailn_0_-30 lab=tailn}
+C {lab_pin.sym} 0 2630 0 0 {name=l_Ctailn_0_30 lab=vss}
+C {capa.sym} 420 2600 0 0 {name=Ctn
 value=1f
 m=1}
-C {lab_pin.sym} 2100 2570 0 0 {name=l_Ctn_0_-30 lab=tn}
-C {lab_pin.sym} 2100 2630 0 0 {name=l_Ctn_0_30 lab=vss}
-C {capa.sym} 0 2860 0 0 {name=Cx1
+C {lab_pin.sym} 420 2570 0 0 {name=l_Ctn_0_-30 lab=tn}
+C {lab_pin.sym} 420 2630 0 0 {name=l_Ctn_0_30 lab=vss}
+C {capa.sym} 840 2600 0 0 {name=Cx1
 value=1f
 m=1}
-C {lab_pin.sym} 0 2830 0 0 {name=l_Cx1_0_-30 lab=x1}
-C {lab_pin.sym} 0 2890 0 0 {name=l_Cx1_0_30 lab=vss}
-C {capa.sym} 420 2860 0 0 {name=Cx2
+C {lab_pin.sym} 840 2570 0 0 {name=l_Cx1_0_-30 lab=x1}
+C {lab_pin.sym} 840 2630 0 0 {name=l_Cx1_0_30 lab=vss}
+C {capa.sym} 1260 2600 0 0 {name=Cx2
 value=1f
 m=1}
-C {lab_pin.sym} 420 2830 0 0 {name=l_Cx2_0_-30 lab=x2}
-C {lab_pin.sym} 420 2890 0 0 {name=l_Cx2_0_30 lab=vss}
-C {capa.sym} 840 2860 0 0 {name=Cs1p1
+C {lab_pin.sym} 1260 2570 0 0 {name=l_Cx2_0_-30 lab=x2}
+C {lab_pin.sym} 1260 2630 0 0 {name=l_Cx2_0_30 lab=vss}
+C {capa.sym} 1680 2600 0 0 {name=Cs1p1
 value=0.5f
 m=1}
-C {lab_pin.sym} 840 2830 0 0 {name=l_Cs1p1_0_-30 lab=s1p1}
-C {lab_pin.sym} 840 2890 0 0 {name=l_Cs1p1_0_30 lab=vss}
-C {capa.sym} 1260 2860 0 0 {name=Cs1n1
+C {lab_pin.sym} 1680 2570 0 0 {name=l_Cs1p1_0_-30 lab=s1p1}
+C {lab_pin.sym} 1680 2630 0 0 {name=l_Cs1p1_0_30 lab=vss}
+C {capa.sym} 2100 2600 0 0 {name=Cs1n1
 value=0.5f
 m=1}
-C {lab_pin.sym} 1260 2830 0 0 {name=l_Cs1n1_0_-30 lab=s1n1}
-C {lab_pin.sym} 1260 2890 0 0 {name=l_Cs1n1_0_30 lab=vss}
-C {capa.sym} 1680 2860 0 0 {name=Cs1p2
+C {lab_pin.sym} 2100 2570 0 0 {name=l_Cs1n1_0_-30 lab=s1n1}
+C {lab_pin.sym} 2100 2630 0 0 {name=l_Cs1n1_0_30 lab=vss}
+C {capa.sym} 0 2860 0 0 {name=Cs1p2
 value=0.5f
 m=1}
-C {lab_pin.sym} 1680 2830 0 0 {name=l_Cs1p2_0_-30 lab=s1p2}
-C {lab_pin.sym} 1680 2890 0 0 {name=l_Cs1p2_0_30 lab=vss}
-C {capa.sym} 2100 2860 0 0 {name=Cs1n2
+C {lab_pin.sym} 0 2830 0 0 {name=l_Cs1p2_0_-30 lab=s1p2}
+C {lab_pin.sym} 0 2890 0 0 {name=l_Cs1p2_0_30 lab=vss}
+C {capa.sym} 420 2860 0 0 {name=Cs1n2
 value=0.5f
 m=1}
-C {lab_pin.sym} 2100 2830 0 0 {name=l_Cs1n2_0_-30 lab=s1n2}
-C {lab_pin.sym} 2100 2890 0 0 {name=l_Cs1n2_0_30 lab=vss}
-C {capa.sym} 0 3120 0 0 {name=Cy1
+C {lab_pin.sym} 420 2830 0 0 {name=l_Cs1n2_0_-30 lab=s1n2}
+C {lab_pin.sym} 420 2890 0 0 {name=l_Cs1n2_0_30 lab=vss}
+C {capa.sym} 840 2860 0 0 {name=Cy1
 value=2f
 m=1}
-C {lab_pin.sym} 0 3090 0 0 {name=l_Cy1_0_-30 lab=y1}
-C {lab_pin.sym} 0 3150 0 0 {name=l_Cy1_0_30 lab=vss}
-C {capa.sym} 420 3120 0 0 {name=Cy2
+C {lab_pin.sym} 840 2830 0 0 {name=l_Cy1_0_-30 lab=y1}
+C {lab_pin.sym} 840 2890 0 0 {name=l_Cy1_0_30 lab=vss}
+C {capa.sym} 1260 2860 0 0 {name=Cy2
 value=2f
 m=1}
-C {lab_pin.sym} 420 3090 0 0 {name=l_Cy2_0_-30 lab=y2}
-C {lab_pin.sym} 420 3150 0 0 {name=l_Cy2_0_30 lab=vss}
-C {capa.sym} 840 3120 0 0 {name=Cs2p1
+C {lab_pin.sym} 1260 2830 0 0 {name=l_Cy2_0_-30 lab=y2}
+C {lab_pin.sym} 1260 2890 0 0 {name=l_Cy2_0_30 lab=vss}
+C {capa.sym} 1680 2860 0 0 {name=Cs2p1
 value=0.5f
 m=1}
-C {lab_pin.sym} 840 3090 0 0 {name=l_Cs2p1_0_-30 lab=s2p1}
-C {lab_pin.sym} 840 3150 0 0 {name=l_Cs2p1_0_30 lab=vss}
-C {capa.sym} 1260 3120 0 0 {name=Cs2n1
+C {lab_pin.sym} 1680 2830 0 0 {name=l_Cs2p1_0_-30 lab=s2p1}
+C {lab_pin.sym} 1680 2890 0 0 {name=l_Cs2p1_0_30 lab=vss}
+C {capa.sym} 2100 2860 0 0 {name=Cs2n1
 value=0.5f
 m=1}
-C {lab_pin.sym} 1260 3090 0 0 {name=l_Cs2n1_0_-30 lab=s2n1}
-C {lab_pin.sym} 1260 3150 0 0 {name=l_Cs2n1_0_30 lab=vss}
-C {capa.sym} 1680 3120 0 0 {name=Cs2p2
+C {lab_pin.sym} 2100 2830 0 0 {name=l_Cs2n1_0_-30 lab=s2n1}
+C {lab_pin.sym} 2100 2890 0 0 {name=l_Cs2n1_0_30 lab=vss}
+C {capa.sym} 0 3120 0 0 {name=Cs2p2
 value=0.5f
 m=1}
-C {lab_pin.sym} 1680 3090 0 0 {name=l_Cs2p2_0_-30 lab=s2p2}
-C {lab_pin.sym} 1680 3150 0 0 {name=l_Cs2p2_0_30 lab=vss}
-C {capa.sym} 2100 3120 0 0 {name=Cs2n2
+C {lab_pin.sym} 0 3090 0 0 {name=l_Cs2p2_0_-30 lab=s2p2}
+C {lab_pin.sym} 0 3150 0 0 {name=l_Cs2p2_0_30 lab=vss}
+C {capa.sym} 420 3120 0 0 {name=Cs2n2
 value=0.5f
 m=1}
-C {lab_pin.sym} 2100 3090 0 0 {name=l_Cs2n2_0_-30 lab=s2n2}
-C {lab_pin.sym} 2100 3150 0 0 {name=l_Cs2n2_0_30 lab=vss}
-C {capa.sym} 0 3380 0 0 {name=Cz1
+C {lab_pin.sym} 420 3090 0 0 {name=l_Cs2n2_0_-30 lab=s2n2}
+C {lab_pin.sym} 420 3150 0 0 {name=l_Cs2n2_0_30 lab=vss}
+C {capa.sym} 840 3120 0 0 {name=Cz1
 value=2f
 m=1}
-C {lab_pin.sym} 0 3350 0 0 {name=l_Cz1_0_-30 lab=z1}
-C {lab_pin.sym} 0 3410 0 0 {name=l_Cz1_0_30 lab=vss}
-C {capa.sym} 420 3380 0 0 {name=Cz2
+C {lab_pin.sym} 840 3090 0 0 {name=l_Cz1_0_-30 lab=z1}
+C {lab_pin.sym} 840 3150 0 0 {name=l_Cz1_0_30 lab=vss}
+C {capa.sym} 1260 3120 0 0 {name=Cz2
 value=2f
 m=1}
-C {lab_pin.sym} 420 3350 0 0 {name=l_Cz2_0_-30 lab=z2}
-C {lab_pin.sym} 420 3410 0 0 {name=l_Cz2_0_30 lab=vss}
-C {capa.sym} 840 3380 0 0 {name=Ccps
+C {lab_pin.sym} 1260 3090 0 0 {name=l_Cz2_0_-30 lab=z2}
+C {lab_pin.sym} 1260 3150 0 0 {name=l_Cz2_0_30 lab=vss}
+C {capa.sym} 1680 3120 0 0 {name=Ccps
 value=0.5f
 m=1}
-C {lab_pin.sym} 840 3350 0 0 {name=l_Ccps_0_-30 lab=cps}
-C {lab_pin.sym} 840 3410 0 0 {name=l_Ccps_0_30 lab=vss}
-C {capa.sym} 1260 3380 0 0 {name=Ccpm
+C {lab_pin.sym} 1680 3090 0 0 {name=l_Ccps_0_-30 lab=cps}
+C {lab_pin.sym} 1680 3150 0 0 {name=l_Ccps_0_30 lab=vss}
+C {capa.sym} 2100 3120 0 0 {name=Ccpm
 value=0.5f
 m=1}
-C {lab_pin.sym} 1260 3350 0 0 {name=l_Ccpm_0_-30 lab=cpm}
-C {lab_pin.sym} 1260 3410 0 0 {name=l_Ccpm_0_30 lab=vss}
-C {capa.sym} 1680 3380 0 0 {name=Ccnm
+C {lab_pin.sym} 2100 3090 0 0 {name=l_Ccpm_0_-30 lab=cpm}
+C {lab_pin.sym} 2100 3150 0 0 {name=l_Ccpm_0_30 lab=vss}
+C {capa.sym} 0 3380 0 0 {name=Ccnm
 value=0.5f
 m=1}
-C {lab_pin.sym} 1680 3350 0 0 {name=l_Ccnm_0_-30 lab=cnm}
-C {lab_pin.sym} 1680 3410 0 0 {name=l_Ccnm_0_30 lab=vss}
-C {capa.sym} 2100 3380 0 0 {name=Ccns
+C {lab_pin.sym} 0 3350 0 0 {name=l_Ccnm_0_-30 lab=cnm}
+C {lab_pin.sym} 0 3410 0 0 {name=l_Ccnm_0_30 lab=vss}
+C {capa.sym} 420 3380 0 0 {name=Ccns
 value=0.5f
 m=1}
-C {lab_pin.sym} 2100 3350 0 0 {name=l_Ccns_0_-30 lab=cns}
-C {lab_pin.sym} 2100 3410 0 0 {name=l_Ccns_0_30 lab=vss}
-C {capa.sym} 0 3640 0 0 {name=Cq
+C {lab_pin.sym} 420 3350 0 0 {name=l_Ccns_0_-30 lab=cns}
+C {lab_pin.sym} 420 3410 0 0 {name=l_Ccns_0_30 lab=vss}
+C {capa.sym} 840 3380 0 0 {name=Cq
 value=2f
 m=1}
-C {lab_pin.sym} 0 3610 0 0 {name=l_Cq_0_-30 lab=q}
-C {lab_pin.sym} 0 3670 0 0 {name=l_Cq_0_30 lab=vss}
-C {capa.sym} 420 3640 0 0 {name=Ckps
+C {lab_pin.sym} 840 3350 0 0 {name=l_Cq_0_-30 lab=q}
+C {lab_pin.sym} 840 3410 0 0 {name=l_Cq_0_30 lab=vss}
+C {capa.sym} 1260 3380 0 0 {name=Ckps
 value=0.5f
 m=1}
-C {lab_pin.sym} 420 3610 0 0 {name=l_Ckps_0_-30 lab=kps}
-C {lab_pin.sym} 420 3670 0 0 {name=l_Ckps_0_30 lab=vss}
-C {capa.sym} 840 3640 0 0 {name=Ckns
+C {lab_pin.sym} 1260 3350 0 0 {name=l_Ckps_0_-30 lab=kps}
+C {lab_pin.sym} 1260 3410 0 0 {name=l_Ckps_0_30 lab=vss}
+C {capa.sym} 1680 3380 0 0 {name=Ckns
 value=0.5f
 m=1}
-C {lab_pin.sym} 840 3610 0 0 {name=l_Ckns_0_-30 lab=kns}
-C {lab_pin.sym} 840 3670 0 0 {name=l_Ckns_0_30 lab=vss}
-C {capa.sym} 1260 3640 0 0 {name=Cqb
+C {lab_pin.sym} 1680 3350 0 0 {name=l_Ckns_0_-30 lab=kns}
+C {lab_pin.sym} 1680 3410 0 0 {name=l_Ckns_0_30 lab=vss}
+C {capa.sym} 2100 3380 0 0 {name=Cqb
 value=1f
 m=1}
-C {lab_pin.sym} 1260 3610 0 0 {name=l_Cqb_0_-30 lab=qb}
-C {lab_pin.sym} 1260 3670 0 0 {name=l_Cqb_0_30 lab=vss}
-C {capa.sym} 1680 3640 0 0 {name=Cfps
+C {lab_pin.sym} 2100 3350 0 0 {name=l_Cqb_0_-30 lab=qb}
+C {lab_pin.sym} 2100 3410 0 0 {name=l_Cqb_0_30 lab=vss}
+C {capa.sym} 0 3640 0 0 {name=Cfps
 value=0.5f
 m=1}
-C {lab_pin.sym} 1680 3610 0 0 {name=l_Cfps_0_-30 lab=fps}
-C {lab_pin.sym} 1680 3670 0 0 {name=l_Cfps_0_30 lab=vss}
-C {capa.sym} 2100 3640 0 0 {name=Cfns
+C {lab_pin.sym} 0 3610 0 0 {name=l_Cfps_0_-30 lab=fps}
+C {lab_pin.sym} 0 3670 0 0 {name=l_Cfps_0_30 lab=vss}
+C {capa.sym} 420 3640 0 0 {name=Cfns
 value=0.5f
 m=1}
-C {lab_pin.sym} 2100 3610 0 0 {name=l_Cfns_0_-30 lab=fns}
-C {lab_pin.sym} 2100 3670 0 0 {name=l_Cfns_0_30 lab=vss}
-C {capa.sym} 0 3900 0 0 {name=Conp1
+C {lab_pin.sym} 420 3610 0 0 {name=l_Cfns_0_-30 lab=fns}
+C {lab_pin.sym} 420 3670 0 0 {name=l_Cfns_0_30 lab=vss}
+C {capa.sym} 840 3640 0 0 {name=Conp1
 value=1f
 m=1}
-C {lab_pin.sym} 0 3870 0 0 {name=l_Conp1_0_-30 lab=onp1}
-C {lab_pin.sym} 0 3930 0 0 {name=l_Conp1_0_30 lab=vss}
-C {capa.sym} 420 3900 0 0 {name=Csrcp1
+C {lab_pin.sym} 840 3610 0 0 {name=l_Conp1_0_-30 lab=onp1}
+C {lab_pin.sym} 840 3670 0 0 {name=l_Conp1_0_30 lab=vss}
+C {capa.sym} 1260 3640 0 0 {name=Csrcp1
 value=0.5f
 m=1}
-C {lab_pin.sym} 420 3870 0 0 {name=l_Csrcp1_0_-30 lab=srcp1}
-C {lab_pin.sym} 420 3930 0 0 {name=l_Csrcp1_0_30 lab=vss}
-C {capa.sym} 840 3900 0 0 {name=Csnkp1
+C {lab_pin.sym} 1260 3610 0 0 {name=l_Csrcp1_0_-30 lab=srcp1}
+C {lab_pin.sym} 1260 3670 0 0 {name=l_Csrcp1_0_30 lab=vss}
+C {capa.sym} 1680 3640 0 0 {name=Csnkp1
 value=0.5f
 m=1}
-C {lab_pin.sym} 840 3870 0 0 {name=l_Csnkp1_0_-30 lab=snkp1}
-C {lab_pin.sym} 840 3930 0 0 {name=l_Csnkp1_0_30 lab=vss}
-C {capa.sym} 1260 3900 0 0 {name=Connx1
+C {lab_pin.sym} 1680 3610 0 0 {name=l_Csnkp1_0_-30 lab=snkp1}
+C {lab_pin.sym} 1680 3670 0 0 {name=l_Csnkp1_0_30 lab=vss}
+C {capa.sym} 2100 3640 0 0 {name=Connx1
 value=1f
 m=1}
-C {lab_pin.sym} 1260 3870 0 0 {name=l_Connx1_0_-30 lab=onn1}
-C {lab_pin.sym} 1260 3930 0 0 {name=l_Connx1_0_30 lab=vss}
-C {capa.sym} 1680 3900 0 0 {name=Conp2
+C {lab_pin.sym} 2100 3610 0 0 {name=l_Connx1_0_-30 lab=onn1}
+C {lab_pin.sym} 2100 3670 0 0 {name=l_Connx1_0_30 lab=vss}
+C {capa.sym} 0 3900 0 0 {name=Conp2
 value=1f
 m=1}
-C {lab_pin.sym} 1680 3870 0 0 {name=l_Conp2_0_-30 lab=onp2}
-C {lab_pin.sym} 1680 3930 0 0 {name=l_Conp2_0_30 lab=vss}
-C {capa.sym} 2100 3900 0 0 {name=Csrcn1
+C {lab_pin.sym} 0 3870 0 0 {name=l_Conp2_0_-30 lab=onp2}
+C {lab_pin.sym} 0 3930 0 0 {name=l_Conp2_0_30 lab=vss}
+C {capa.sym} 420 3900 0 0 {name=Csrcn1
 value=0.5f
 m=1}
-C {lab_pin.sym} 2100 3870 0 0 {name=l_Csrcn1_0_-30 lab=srcn1}
-C {lab_pin.sym} 2100 3930 0 0 {name=l_Csrcn1_0_30 lab=vss}
-C {capa.sym} 0 4160 0 0 {name=Csnkn1
+C {lab_pin.sym} 420 3870 0 0 {name=l_Csrcn1_0_-30 lab=srcn1}
+C {lab_pin.sym} 420 3930 0 0 {name=l_Csrcn1_0_30 lab=vss}
+C {capa.sym} 840 3900 0 0 {name=Csnkn1
 value=0.5f
 m=1}
-C {lab_pin.sym} 0 4130 0 0 {name=l_Csnkn1_0_-30 lab=snkn1}
-C {lab_pin.sym} 0 4190 0 0 {name=l_Csnkn1_0_30 lab=vss}
-C {capa.sym} 420 4160 0 0 {name=Connx2
+C {lab_pin.sym} 840 3870 0 0 {name=l_Csnkn1_0_-30 lab=snkn1}
+C {lab_pin.sym} 840 3930 0 0 {name=l_Csnkn1_0_30 lab=vss}
+C {capa.sym} 1260 3900 0 0 {name=Connx2
 value=1f
 m=1}
-C {lab_pin.sym} 420 4130 0 0 {name=l_Connx2_0_-30 lab=onn2}
-C {lab_pin.sym} 420 4190 0 0 {name=l_Connx2_0_30 lab=vss}
-C {capa.sym} 840 4160 0 0 {name=Cclp
+C {lab_pin.sym} 1260 3870 0 0 {name=l_Connx2_0_-30 lab=onn2}
+C {lab_pin.sym} 1260 3930 0 0 {name=l_Connx2_0_30 lab=vss}
+C {capa.sym} 1680 3900 0 0 {name=Cclp
 value=5f
 m=1}
-C {lab_pin.sym} 840 4130 0 0 {name=l_Cclp_0_-30 lab=clp}
-C {lab_pin.sym} 840 4190 0 0 {name=l_Cclp_0_30 lab=vss}
-C {capa.sym} 1260 4160 0 0 {name=Ccln
+C {lab_pin.sym} 1680 3870 0 0 {name=l_Cclp_0_-30 lab=clp}
+C {lab_pin.sym} 1680 3930 0 0 {name=l_Cclp_0_30 lab=vss}
+C {capa.sym} 2100 3900 0 0 {name=Ccln
 value=5f
 m=1}
-C {lab_pin.sym} 1260 4130 0 0 {name=l_Ccln_0_-30 lab=cln}
-C {lab_pin.sym} 1260 4190 0 0 {name=l_Ccln_0_30 lab=vss}
+C {lab_pin.sym} 2100 3870 0 0 {name=l_Ccln_0_-30 lab=cln}
+C {lab_pin.sym} 2100 3930 0 0 {name=l_Ccln_0_30 lab=vss}
