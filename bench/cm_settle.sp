@@ -54,8 +54,9 @@ xcompn 0 outp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 .control
 tran 2n 66u
 
-* output CM against the cmfb reference, averaged over the last cycle before each step and
-* over the last reset cycle, which also takes out the ripple of the pulsed output stage
+* Output CM against the cmfb reference, averaged over the last cycle before each step and
+* over the last reset cycle, which also takes out the ripple of the pulsed output stage. A
+* measure that fails leaves its 1 V default, which puts cm_err_mv far outside its row.
 let cm = (v(outp) + v(outn)) / 2 - v(xcm.ref)
 let cm_static = 1
 let cm_select = 1

@@ -8,89 +8,101 @@ XMrefu ref ref vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1 m=1
 * matched to XMrefu
 XMrefl vss vss ref ref sg13_lv_pmos w=0.15u l=40u ng=1 m=1
 
-* sense inverters
-* NMOS half, same as the replica XMrepn, 5 nA at balance, Vgs 0.19 V ss_cold and 0.04 V ff_hot
+* sense inverter on outp
+* 4.3 nA at its trip point, Vgs 0.20 V at ss_cold and 0.08 V at ff_hot, 2 um2 against offset
 XMsenpn ndrain outp nrail vss sg13_lv_nmos w=1u l=2u ng=1 m=1
-* PMOS half, same as the replica XMrepp, 5 nA at balance, Vsg 0.30 V at ss_cold leaves the rail device 0.1 V
+* Vsg 0.29 V at ss_cold, which leaves 0.115 V for the prail devices, 2 um2 against offset
 XMsenpp pdrain outp prail prail sg13_lv_pmos w=2u l=1u ng=1 m=1
+
+* sense inverter on outn
 * matched to XMsenpn
 XMsennn ndrain outn nrail vss sg13_lv_nmos w=1u l=2u ng=1 m=1
 * matched to XMsenpp
 XMsennp pdrain outn prail prail sg13_lv_pmos w=2u l=1u ng=1 m=1
 
-* replica inverter halves, gates on the reference
-* same device as the sense NMOS halves, its drain on a diode like theirs
+* replica inverter, input on ref
+* matched to XMsenpn, drain on a diode like the sense halves
 XMrepn nrep ref nrail vss sg13_lv_nmos w=1u l=2u ng=1 m=1
-* same device as the sense PMOS halves, its drain on a diode like theirs
+* matched to XMsenpp, drain on a diode like the sense halves
 XMrepp prep ref prail prail sg13_lv_pmos w=2u l=1u ng=1 m=1
 
 * nrail servo
-* The replica current is mirrored twice and compared with 5 nA at nserv, which drives the rail
-* device. The two mirrors keep the replica's drain near vdd, because a plain flipped follower put
-* it within 10 mV of nrail at ff_hot, where long NMOS need only 0.04 V of Vgs.
+* The replica current is mirrored twice and compared with the target at nserv, which drives the
+* rail device. A plain flipped follower would hold the replica's drain at the rail device's Vgs,
+* which at ff_hot is only 10 mV above nrail.
+* two PMOS units, same as the pstarve reference
 XMnrepd nrep nrep vdd vdd sg13_lv_pmos w=1u l=2u ng=2 m=1
+* two units, 1:1
 XMnrepc nmid nrep vdd vdd sg13_lv_pmos w=1u l=2u ng=2 m=1
-XMnsub ndrain nrep vdd vdd sg13_lv_pmos w=1.5u l=2u ng=3 m=1
-* unit NMOS mirror, same as the nstarve reference
+* unit NMOS diode
 XMnmidd nmid nmid vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
-* unit copy
+* 1:1
 XMnmidc nserv nmid vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
-* four pstarve units in series for 5 nA, the target of the replica current
+* target, 4.5 nA at tt (3.4 nA ss_cold, 6.5 nA ff_hot) from pstarve
 XMntgt nserv pstarve vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 m=1
-* series unit
-* series unit
-* series unit
-* rail device, carries 15 nA at balance and works in triode down to 0.1 V of nrail at ss_cold
-XMnrail nrail nserv vss vss sg13_lv_nmos w=0.5u l=1u ng=1 m=1
-* 73 fF sets the servo's dominant pole near 300 kHz, well below its mirror poles
+* 13 nA at balance (9.8 nA ss_cold, 17 nA ff_hot), nrail 0.20 V at ss_cold
+XMnrail nrail nserv ncap vss sg13_lv_nmos w=0.5u l=1u ng=1 m=1
+* five nstarve units cap the rail at 100 nA, so a large differential output cannot draw microamps
+XMncap ncap nstarve vss vss sg13_lv_nmos w=2.5u l=5u ng=5 m=1
+* 73 fF puts the servo's dominant pole below its mirror poles
 XCnserv nserv vss cap_cmim w=7u l=7u m=1
 
 * prail servo
+* two NMOS units
 XMprepd prep prep vss vss sg13_lv_nmos w=1u l=2u ng=2 m=1
+* two units, 1:1
 XMprepc pmid prep vss vss sg13_lv_nmos w=1u l=2u ng=2 m=1
-XMpsub pdrain prep vss vss sg13_lv_nmos w=1.5u l=2u ng=3 m=1
-* unit PMOS mirror
+* unit PMOS diode
 XMpmidd pmid pmid vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
-* unit copy
+* 1:1
 XMpmidc pserv pmid vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+* The target is a copy of the nrail replica current, so both replica halves carry the same current
+* and the trip point does not move with a mismatch of two separate targets.
 XMptgt pserv nmid vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
-* rail device, 0.1 V from vdd at ss_cold
-XMprail prail pserv vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+* 13 nA at balance, with 0.115 V across it and XMpcap at ss_cold
+XMprail prail pserv pcap vdd sg13_lv_pmos w=1u l=1u ng=1 m=1
+* five pstarve units cap the rail at 100 nA
+XMpcap pcap pstarve vdd vdd sg13_lv_pmos w=2.5u l=2u ng=5 m=1
 * same as XCnserv
 XCpserv pserv vss cap_cmim w=7u l=7u m=1
 
-* sink path, from the NMOS halves
-* two units take the 10 nA of both NMOS halves
+* sink path
+* Takes 1.5 replica currents off the 2 of the NMOS halves, so only a quarter of the sense current
+* is mirrored at balance while every change passes in full.
+XMnsub ndrain nrep vdd vdd sg13_lv_pmos w=1.5u l=2u ng=3 m=1
+* unit diode, 2.2 nA at balance
 XMndrd ndrain ndrain vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+* 1:2
 XMndrc cmn ndrain vdd vdd sg13_lv_pmos w=1u l=2u ng=2 m=1
-* unit NMOS diode of the sinks
+* unit diode of the sinks
 XMcmnd cmn cmn vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
 
-* source path, from the PMOS halves
-* two units take the 10 nA of both PMOS halves
+* source path
+* mirror image of XMnsub
+XMpsub pdrain prep vss vss sg13_lv_nmos w=1.5u l=2u ng=3 m=1
+* unit diode, 2.2 nA at balance
 XMpdrd pdrain pdrain vss vss sg13_lv_nmos w=0.5u l=2u ng=1 m=1
+* 1:2
 XMpdrc cmc pdrain vss vss sg13_lv_nmos w=1u l=2u ng=2 m=1
-* unit PMOS diode of the sources
+* unit diode of the sources
 XMcmcd cmc cmc vdd vdd sg13_lv_pmos w=0.5u l=2u ng=1 m=1
 
-* correction on the outputs, two units each way a side, 10 nA at balance
-* source into outp
+* correction on the outputs
+* 1:2 from the cmc diode, 12 nA at balance
 XMsrcp outp cmc vdd vdd sg13_lv_pmos w=1u l=2u ng=2 m=1
-* second unit
-* source into outn
+* matched to XMsrcp
 XMsrcn outn cmc vdd vdd sg13_lv_pmos w=1u l=2u ng=2 m=1
-* second unit
-* sink from outp
+* 1:2 from the cmn diode, 11 nA at balance
 XMsnkp outp cmn vss vss sg13_lv_nmos w=1u l=2u ng=2 m=1
-* second unit
-* sink from outn
+* matched to XMsnkp
 XMsnkn outn cmn vss vss sg13_lv_nmos w=1u l=2u ng=2 m=1
-* second unit
 
 * wire-load estimates
 Cref ref vss 1f
 Cnrail nrail vss 2f
 Cprail prail vss 2f
+Cncap ncap vss 0.5f
+Cpcap pcap vss 0.5f
 Cndrain ndrain vss 1f
 Cpdrain pdrain vss 1f
 Cnrep nrep vss 0.5f
