@@ -29,7 +29,8 @@ xcompn 0 outp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * A 20 mV step in series with both cmfb inputs looks like a CM error of 20 mV, so the loop
 * moves the output CM down by 20 mV and back up. 20 ns edges.
-xcm sensep sensen cmc nstarve pstarve vdd 0 cmfb
+xcm sensep sensen cmc nstarve pstarve vddc 0 cmfb
+vmeasc vdd vddc 0
 vdistp sensep outp pwl(0 0 20u 0 20.02u 20m 40u 20m 40.02u 0)
 vdistn sensen outn pwl(0 0 20u 0 20.02u 20m 40u 20m 40.02u 0)
 
@@ -40,7 +41,7 @@ rcm cmraw cmout 100k
 ccm cmout 0 5p
 
 .ic v(xdut.clp)={vdd/2} v(xdut.cln)={vdd/2} v(xdut.q)=0
-.save v(outp) v(outn) v(cmc) v(cmout)
+.save v(outp) v(outn) v(cmc) v(cmout) i(vmeasc)
 
 .control
 tran 2n 60u
@@ -54,6 +55,11 @@ meas tran low avg v(cmout) from=35u to=40u
 meas tran back avg v(cmout) from=55u to=60u
 meas tran dip min v(cmout) from=20u to=40u
 meas tran peak max v(cmout) from=40u to=60u
+
+* idle supply current of cmfb, outputs at rest and at zero differential
+let icmfb = 1
+meas tran icmfb avg i(vmeasc) from=15u to=20u
+let icmfb_na = 1e9 * icmfb
 let ovs = 1000
 if abs(base - low) > 0.005
   let ovs_dn = 100 * (low - dip) / (base - low)
@@ -68,5 +74,6 @@ let cm_step_mv = 1000 * (base - low)
 echo "cm_out_v = $&cm_v"
 echo "cm_step_mv = $&cm_step_mv"
 echo "overshoot_pct = $&ovs"
+echo "icmfb_na = $&icmfb_na"
 .endc
 .end

@@ -72,11 +72,18 @@ if t2 > t1
 end
 echo "fosc_mhz = $&fosc_mhz"
 
-* decision path, x1 crossing mid-supply to z1 (output-stage switch gate) crossing, both edges
-let tup = 1
-let tdn = 1
-meas tran tup trig v(xdut.x1) val=$&half rise=20 targ v(xdut.z1) val=$&half rise=20
-meas tran tdn trig v(xdut.x1) val=$&half fall=20 targ v(xdut.z1) val=$&half fall=20
+* decision path, x1 crossing mid-supply to the next z1 crossing (output-stage switch gate), both
+* edges, taken after 30 us and paired by time rather than by edge count
+let xup = 1
+let xdn = 1
+let zup = 1
+let zdn = 1
+meas tran xup when v(xdut.x1)=$&half rise=1 from=30u
+meas tran xdn when v(xdut.x1)=$&half fall=1 from=30u
+meas tran zup when v(xdut.z1)=$&half rise=1 from=$&xup
+meas tran zdn when v(xdut.z1)=$&half fall=1 from=$&xdn
+let tup = zup - xup
+let tdn = zdn - xdn
 let tdec_ns = 1e9 * tup
 if tdn > tup
   let tdec_ns = 1e9 * tdn
