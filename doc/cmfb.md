@@ -42,7 +42,7 @@ A step of the column moves the summing-node CM with a time constant near 8 us, a
 
 Note that at ff_hot the NMOS diodes (prep, pdrain, cmn) sit at 27 to 52 mV of Vgs, below 4 UT, while their copies are saturated. The copies then carry more than the diodes, so the correction at balance is 19 nA of sink and 22 nA of source per output at ff_hot. The loop takes this up, and it costs nothing but current.
 
-cmfb draws 86 nA at tt (58 nA at ss_cold, 137 nA at ff_hot) in cmfb_loop, of which 24 nA are the correction sources on the outputs. The previous cmfb drew 60 nA, and fiota's fixed sinks and mirrored sources another 30 nA, which fiota no longer has. The idle current from a transient is in the table of measured figures.
+cmfb draws 97 nA at tt (58 nA at ss_cold, 163 nA at ff_hot), idle in a transient (cm_step), of which about 25 nA at tt are the correction sources on the outputs. The previous cmfb drew 60 nA, and fiota's fixed sinks and mirrored sources another 30 nA, which fiota no longer has.
 
 ## Loop dynamics
 
@@ -79,7 +79,7 @@ Under a differential output the two sense inverters share the work. Their curren
 | cm_step overshoot_pct | 0.90 | 2.35 | 5.28 | A |
 | cm_step cm_step_mv (20 mV applied) | 19.95 | 19.81 | 19.60 | A |
 | cm_step cm_out_v (ref 0.450, 0.405, 0.495) | 0.4465 | 0.4051 | 0.4817 | A |
-| cm_step icmfb_na, idle from the transient | ICMFB_TT | ICMFB_SS | ICMFB_FF | B |
+| cm_step icmfb_na, idle from the transient | 96.6 | 57.9 | 163.4 | B |
 | cm_settle cm_static_mv, before the steps | -2.2 | +0.1 | -7.6 | A |
 | cm_settle cm_select_mv, end of reset after row select | -1.6 | +4.5 | -12.6 | A |
 | cm_settle cm_transfer_mv, end of reset after the transfer | -4.5 | -2.4 | -13.7 | A |
@@ -87,11 +87,23 @@ Under a differential output the two sense inverters share the work. Their curren
 | cm_settle cm_err_mv (project row, within ±30 mV) | -4.5 | +4.5 | -13.7 | A |
 | cm_settle select_step_mv, transfer_step_mv | 691, 425 | 687, 425 | 665, 421 | A |
 
-Run A is `signoff sim signoff/beadle.toml BENCH --corner CORNER` at commit 532f541 for cm_step and cm_settle. Run B is the same command for cm_step at commit COMMIT_B, which adds the idle-current print. The ota_step figures are in the fiota note.
+Run A is `signoff sim signoff/beadle.toml BENCH --corner CORNER` at commit 532f541 for cm_step and cm_settle. Run B is the same command for cm_step at commit 5abafde, which adds the idle-current print, with the same cmfb. cm_step costs 87 to 96 s of CPU a corner. The ota_step figures are in the fiota note.
 
-cm_step applies a 20 mV step with 20 ns edges in series with both sense inputs, which the loop answers by moving the output CM 20 mV down. It filters the CM with a 0.5 us RC against the ripple of the pulsed output stage. At ff_hot the 5.3% is mostly that ripple, as in the previous design, because the input stage oscillates near 1.5 MHz there and the filter leaves a few millivolts of it.
+cm_step applies a 20 mV step with 20 ns edges in series with both sense inputs, which the loop answers by moving the output CM 20 mV down. It filters the CM with a 0.5 us RC against the ripple of the pulsed output stage. At ff_hot the 5.3% is that ripple, as in the previous design. In a hand run of the same deck at ff_hot with the waveforms written out, the filtered CM still carries 2 mV peak to peak at rest and moves monotonically after both edges, and the peak that the bench reads lies at the end of its window (59.5 us).
 
 cm_settle is the channel's reset sequence on a block bench: pixel, column load and 2 pF column line, rarray with the Rin bypass, fiota, cmfb, intcap with its resets, the bias on vref through 1 kOhm and the dac with a fixed decision. Row select rises at 4 us with the integrator reset and the bypass already on, and brings the column from 0 V to its reset level. The bypass ends 26 us later and the reset 30 us later, where the first conversion would start. After one conversion cycle the reset and bypass return together with a transfer that steps the column down by at least 400 mV, and the same timing follows. The bench prints the output CM against ref, averaged over the last cycle before the first step and over the last reset cycle after each step. The largest move from the level before the steps is 6.1 mV (ff_hot), against 125 mV with the old cmfb in the ss_cold channel frames. It costs 125 to 144 s of CPU a corner (run A, on a machine shared with other jobs).
+
+### Crossings
+
+Hand runs outside CI, on the schematic at commit 532f541, with a copy of tools/sim that adds the three crossings of the specification's ranges:
+
+| Crossing | gcm per side, uS | phase margin, degrees | sink, source at 50 mV, nA | cm_settle cm_err_mv | cm_move_mv |
+|---|---|---|---|---|---|
+| ss, 0 C, 0.81 V, low R and C | 3.12 | 78.3 | 190, 201 | +0.7 | +0.4 |
+| ff, 70 C, 0.81 V, high R and C | 0.93 | 83.2 | 68, 65 | -24.6 | -20.0 |
+| tt, 27 C, 0.81 V | 2.46 | 78.6 | 141, 155 | -2.8 | -1.8 |
+
+The ff crossing meets the 30 mV of the cm_settle row, but with little margin. After the transfer the CM is still 20 mV from where it sat before the steps, because of the weak PMOS side described above.
 
 ## Open issues
 
@@ -101,7 +113,9 @@ fiota's cmc port is unused since the correction moved onto outp and outn. It can
 
 At ff_hot the static CM error is the largest, -7.6 mV before the steps and up to -13.7 mV with the column at its levels, because the pulsed output stage needs more net source current there. It stays well inside 30 mV.
 
-No mismatch run has been made. The crossings of the specification's ranges (ss at 0 C with low R and C, ff at 70 C and 0.81 V with high R and C, tt at 0.81 V) have not been run for cmfb yet.
+At ff_hot the long NMOS have almost no threshold, and the NMOS mirror diodes (prep, pdrain, cmn, nmid) run at 10 to 50 mV of Vgs, in triode, while their copies are saturated. The copies then carry more than the diodes. The loop takes up the larger correction currents, but the prail servo then holds the PMOS replica at about half the NMOS replica's current at the ff, 70 C, 0.81 V crossing, where gcm falls to 0.93 uS. Short NMOS would keep their diodes saturated but match far worse at these areas.
+
+No mismatch run has been made.
 
 ## Design failures met
 
@@ -112,9 +126,9 @@ The second cmfb sensed with two NMOS pairs against vdd/2 and drove a cmc diode t
 Several versions of the present design failed on the way, all in hand runs on the schematic:
 
 - Sense inverters with their outputs tied to a diode-connected load inverter, and the correction mirrored from copies of the load, latched at tt and ff_hot while the rails had a shared current ceiling. With the tied node low, the load and copy PMOS took the whole prail ceiling, the PMOS sense halves starved, and the node stayed low. Rails without a ceiling removed the latch.
-- The same tied version had almost no output window at ff_hot, where Vgs plus Vsg of the inverter at 5 nA is about 0.2 V. The sense NMOS had 64 mV across them at balance, and the sink drive saturated near 28 nA per side at 100 mV. Split outputs, each half on its own mirror, have no such window.
-- A flipped follower on each rail left the replica in triode (8 mV across it at tt, 2 mV at ff_hot), because the rail device's gate sits at its own Vgs and long NMOS have almost no threshold at ff_hot. A source follower as level shift gave only 85 mV at ff_hot. A PMOS level shifter with its gate on the rail had a zero-current state, and the operating point found it at ss_cold (prail at 0.2 V). The servos now mirror the replica current twice, which has no such state and leaves the replica's drain near the supply.
-- Split outputs without the subtraction gave 0.65 uS per side. After the transfer step the CM was still 17 mV off at the end of the reset at tt, and 22 mV after row select at ss_cold. The subtraction raised gcm four times at the same quiescent correction current.
+- The same tied version had almost no output window at ff_hot, where Vgs plus Vsg of the inverter at 5 nA is about 0.2 V. The sense NMOS had 64 mV across them at balance, and the sink drive saturated near 40 nA per side at 100 mV. Split outputs, each half on its own mirror, have no such window.
+- A flipped follower on each rail left the replica in triode (8 mV across it at tt, under 1 mV at ff_hot), because the rail device's gate sits at its own Vgs and long NMOS have almost no threshold at ff_hot. A source follower as level shift gave only 85 mV at ff_hot, which still left 2 mV across the replica. A level shifter with its gate on the rail had a zero-current state, and the operating point found it at ss_cold (prail at 0.2 V). The servos now mirror the replica current twice, which has no such state and leaves the replica's drain near the supply.
+- Split outputs without the subtraction gave 0.65 uS per side. After the transfer step the CM was still 17 mV off at the end of the reset at tt, and 22 mV after row select at ss_cold. The subtraction raised gcm about four times at the same quiescent correction current.
 - Four nstarve units in series as the prail target carried only 2 nA at ff_hot, against 5 nA for the nrail target, because of body effect in the stack. The prail target is now a copy of the nrail replica current.
 - Wire-load capacitors on the inner nodes of that series stack, which touch no other device, made the operating point singular. They are gone.
 - Without the rail caps, a differential output of ±0.15 V drew 3.7 uA and ±0.3 V drew 16 uA at tt.

@@ -12,7 +12,7 @@ Each x node drives two starved inverters in series (y = not x, z = x). The C-ele
 
 The output stage gives each CL node the current I_on·(x2 delayed by one stage − x1 delayed by two stages), and the mirror image on the other side. The source switches of the outp side are gated by z1 and y2 in series and its sink switches by the same two signals. At zero input each side therefore sees one source pulse and one sink pulse per cycle, each one stage delay long, and these cancel. A skew lengthens one and shortens the other. Gating with y and z avoids an NMOS switch in the PMOS source path, which would not turn on at ss_cold.
 
-A common-mode current is added at both CL nodes. A fixed sink on each side (15 nA at tt) is balanced by a PMOS source that mirrors the cmc diode in cmfb 1:1. A rising output CM lowers the diode current and with it the source current (see the cmfb note).
+fiota has no common-mode control of its own. cmfb senses outp and outn and sources or sinks current on them directly, and the net CM current that the pulsed output stage needs reaches CL through Riso (see the cmfb note). From the static CM error in cm_step and the loop's transconductance, that is near 10 nA a side at tt and 25 nA at ff_hot.
 
 ## Sizing
 
@@ -37,7 +37,7 @@ Note that with CL on the pulsed node and Cint beyond Riso, Riso·CL does not put
 |---|---|---|
 | inp, inn | in | inputs, outp − outn = +A·(inp − inn) |
 | outp, outn | out | outputs after Riso, where Cint connects |
-| cmc | in | gate of the two CM sources, driven by the cmc diode in cmfb |
+| cmc | in | unused, kept so that integ_core and channel wire fiota unchanged |
 | nstarve, pstarve | in | starve bias, 20 nA reference devices |
 | vdd, vss | supply | 0.9 V analog supply |
 
@@ -47,20 +47,22 @@ In the integrator the summing node on the outp side (sump) goes to inn and sumn 
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| overshoot_pct (worst of three CMs) | 1.09 | 3.08 | 0.55 | signoff sim ota_step at each corner, schematic |
-| settled step, mV | 49.93 to 49.94 | 49.84 to 49.96 | 49.60 to 49.65 | signoff sim ota_step at each corner, schematic |
-| input CM of the three cases, V | 0.32, 0.43, 0.62 | 0.30, 0.41, 0.60 | 0.35, 0.46, 0.65 | signoff sim ota_step at each corner, schematic |
-| follower time constant, us | 0.6 to 0.8 | 0.9 to 2.4 | 1.9 to 3.1 | hand runs of the ota_step deck, schematic |
-| tdec_ns (rising x, falling x) | 69, 123 | 89, 172 | 211, 240 | fiota_char by tools/sim, schematic |
-| ifiota_na | 166 | 73 | 258 | fiota_char by tools/sim, schematic |
-| fosc_mhz | 1.76 | 1.38 | 0.93 | fiota_char by tools/sim, schematic |
-| verr_mv (peak), verr_avg_mv | 13.2, +0.2 | 16.3, +1.5 | 34.6, −7.5 | fiota_char by tools/sim, schematic |
+| overshoot_pct (worst of three CMs) | 0.29 | 0.37 | 0.70 | A |
+| settled step, mV | 49.88 to 49.92 | 49.63 to 49.90 | 49.40 to 49.85 | A |
+| input CM of the three cases, V | 0.34, 0.45, 0.64 | 0.30, 0.41, 0.59 | 0.37, 0.48, 0.67 | A |
+| tdec_ns (rising x, falling x) | 83, 123 | 115, 168 | 142, 160 | B |
+| ifiota_na | 117 | 49 | 247 | B |
+| fosc_mhz | 1.75 | 1.24 | 1.46 | B |
+| verr_mv (peak), verr_avg_mv | 12.6, +0.7 | 12.8, +0.7 | 36.3, +1.8 | B |
+| follower time constant, us | 0.6 to 0.8 | 0.9 to 2.4 | 1.9 to 3.1 | C |
 
-Every figure comes from the schematic, with the bench's 20 nA starve references. The follower step has 20 ns edges, and its time constant is the time to 63% of the settled step, read from the ota_step waveforms. In fiota_char the DAC stand-in pattern (d = 1 in one period of five) balances the input only at tt, so the integrator state drifts slowly at the other corners.
+Every figure comes from the schematic. Run A is `signoff sim signoff/beadle.toml ota_step --corner CORNER` at commit 532f541, run B is `tools/sim bench/fiota_char.sp CORNER` at commit 5abafde, and run C is the hand runs of the ota_step deck with the previous cmfb and 20 nA bias stand-ins, which were not repeated. In runs A and B the bias comes from the bias cell on vref (0.5 V through 1 kOhm), loaded by Rb, the dac and the column load, so the starve currents follow I_b (0.75 times typical at ss_cold, 1.47 times at ff_hot). ota_step shares one bias among its three followers. The follower step has 20 ns edges, and its time constant is the time to 63% of the settled step. ota_step costs 220 to 294 s of CPU a corner in run A.
 
-The input CMs differ from 0.34, 0.45 and 0.64 V because the bench shifts the feedback wires by fixed amounts from the output CM, which cmfb holds near vdd/2 (0.435 V at tt, 0.406 V at ss_cold and 0.459 V at ff_hot).
+The input CMs now sit within 5 mV of 0.34, 0.45 and 0.64 V at tt, because cmfb holds the output CM within a few millivolts of vdd/2 (0.4465 V at tt, 0.4051 V at ss_cold and 0.4817 V at ff_hot in cm_step).
 
-The long first-stage PMOS moved the decision delay at tt from 78 and 97 ns to 69 and 123 ns (rising and falling x), because a falling x now has to pass below the stage's trip point before y rises. At ss_cold the delay is 172 ns, inside the 250 ns of the decision-path budget. ifiota at tt fell from 207 to 166 nA, mostly because the CM sources now run at the fixed-sink current and the cmc stack and its diode are gone.
+In fiota_char the dac runs a fixed pattern (d = 1 in one period of five), which does not balance the input exactly, and the integrator state settles at -0.10 to -0.13 V at every corner. The decision delay is measured from the first x1 crossing after 30 us to the next z1 crossing. Counting the 20th edge of each from the start, as the bench did before, paired edges one period apart at ff_hot (812 and 846 ns).
+
+With the bias cell the decision path at ff_hot takes 142 and 160 ns instead of 211 and 240 ns with the 20 nA stand-ins, because the starve currents there are 1.47 times typical. ifiota at tt is 117 nA, against 166 nA before, because fiota no longer carries CM sources and sinks, and cmfb now supplies the net CM current of the output stage.
 
 ## Static transfer (fiota_gm)
 
@@ -74,15 +76,15 @@ The small-signal G is 4.4 uS, it falls to 3.6 uS at 20 mV and to 1.9 uS at 60 mV
 
 ## Open issues
 
-The decision delay at tt (123 ns, falling x) is above the 100 ns that the plan gives the decision path, and I_on·t_d/CL is 7.9 mV against the 7.5 mV sizing target. The overshoot itself stays near 1% at every corner, so CL was left at 4.06 pF.
+The decision delay at tt (123 ns, falling x) is above the 100 ns that the plan gives the decision path, and I_on·t_d/CL is 7.9 mV against the 7.5 mV sizing target. The overshoot itself stays below 1% at every corner, so CL was left at 4.06 pF.
 
-At ff_hot the follower is slower than at tt (time constants up to 3.1 us), because the oscillation slows to 0.93 MHz and the skew gain is lower there. It still settles within the bench's 20 us at every input CM.
+With the 20 nA stand-ins the follower at ff_hot was slower than at tt (time constants up to 3.1 us), because the oscillation slowed to 0.93 MHz there. With the bias cell it oscillates at 1.46 MHz at ff_hot. The time constants were not measured again, and the follower settles within the bench's 20 us at every input CM.
 
-At ss_cold the bound I_on·t_d/CL is 260 nA x 172 ns / 4.06 pF = 11 mV with the measured decision delay, and the measured overshoot there is still only a few percent.
+At ss_cold the bound I_on·t_d/CL is 13 x 15 nA x 168 ns / 4.06 pF = 8 mV with the measured decision delay and the bias cell's starve current, and the measured overshoot there is 0.4%.
 
 ## Design failures met
 
-The first cmc transconductor was a single long NMOS. This process has a strong reverse short-channel effect, so a 0.15 x 8 um device carried 130 nA at cmc = 0.38 V, and the CM settled at 0.52 V. It then became a stack of two NMOS over a diode, whose current at a given cmc still changed about tenfold between corners. With the starved-inverter sense of the previous cmfb this left the output CM at 0.57 V at ff_hot, and the follower there did not settle (ota_step printed 1000). The stack is gone, and the CM sources now mirror the cmc diode in cmfb (see the cmfb note).
+The first cmc transconductor was a single long NMOS. This process has a strong reverse short-channel effect, so a 0.15 x 8 um device carried 130 nA at cmc = 0.38 V, and the CM settled at 0.52 V. It then became a stack of two NMOS over a diode, whose current at a given cmc still changed about tenfold between corners. With the starved-inverter sense of the previous cmfb this left the output CM at 0.57 V at ff_hot, and the follower there did not settle (ota_step printed 1000). The stack was replaced by CM sources that mirrored a cmc diode in cmfb, against fixed sinks. Those could pull the CM down only at the fixed sink current, which left the CM 125 mV high at the start of the reset-level conversion in the ss_cold channel frames, so fiota now has no CM devices and cmfb corrects on outp and outn (see the cmfb note).
 
 With the output CM back near vdd/2 at ff_hot, the follower still failed there at the highest input CM (0.66 V). The step reached only 46 mV after 20 us, and a sweep of that case gave 41.6, 43.9 and 46.0 mV at input CMs of 0.61, 0.635 and 0.66 V, against 49.4 mV at 0.37 V. At ff_hot the minimum first-stage PMOS kept y high until x came within about 0.2 V of vdd, and the input PMOS, whose gates sat near 0.6 V, were then in triode with tp equal to x. The two x nodes were tied through tp at the moment of the decision, so the skew and G collapsed over a band of input CMs around 0.6 V. A 0.15 x 4 um PMOS in the first stage fixed it. In hand runs of the follower at ff_hot with a 0.61 V input CM, the step reached 49.4 mV 9 us after the edge with 0.15 x 4 um, against 46.5 mV with 0.15 x 2 um, 43.3 mV with 0.15 x 1 um and 30.9 mV with the minimum device.
 
