@@ -28,7 +28,8 @@ xcompp 0 outn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 xcompn 0 outp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
 * A 20 mV step in series with both cmfb inputs looks like a CM error of 20 mV, so the loop
-* moves the output CM down by 20 mV and back up. 20 ns edges.
+* moves the output CM down by 20 mV and back up. 20 ns edges. cmfb's correction current reaches
+* outp and outn through the same sources.
 xcm sensep sensen cmc nstarve pstarve vddc 0 cmfb
 vmeasc vdd vddc 0
 vdistp sensep outp pwl(0 0 20u 0 20.02u 20m 40u 20m 40.02u 0)
@@ -60,6 +61,7 @@ meas tran peak max v(cmout) from=40u to=60u
 let icmfb = 1
 meas tran icmfb avg i(vmeasc) from=15u to=20u
 let icmfb_na = 1e9 * icmfb
+
 let ovs = 1000
 if abs(base - low) > 0.005
   let ovs_dn = 100 * (low - dip) / (base - low)

@@ -26,6 +26,7 @@ vmeas vdd vddc 0
 xcm cm cm cmc nstarve pstarve vddc 0 cmfb
 
 .control
+* net current that cmfb sinks from both outputs at vdd/2, and its supply current
 op
 let inet_na = -1e9 * i(vcm)
 let icmfb_na = 1e9 * i(vmeas)

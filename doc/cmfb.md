@@ -132,3 +132,4 @@ Several versions of the present design failed on the way, all in hand runs on th
 - Four nstarve units in series as the prail target carried only 2 nA at ff_hot, against 5 nA for the nrail target, because of body effect in the stack. The prail target is now a copy of the nrail replica current.
 - Wire-load capacitors on the inner nodes of that series stack, which touch no other device, made the operating point singular. They are gone.
 - Without the rail caps, a differential output of ±0.15 V drew 3.7 uA and ±0.3 V drew 16 uA at tt.
+- Two units in the nmid diode and in XMptgt, so that both replica halves see NMOS diodes at the same current density, balanced the replicas at every corner but weakened the sink at ff_hot (99 nA at 50 mV, and 33 nA at the ff, 70 C, 0.81 V crossing, in cmfb_loop). The single-unit version stays.
