@@ -121,7 +121,7 @@ No mismatch run has been made.
 
 The first cmfb sensed the CM with two inverters starved at 30 nA and a self-biased replica inverter on cmc. Its trip point and gain came from the starving current against the natural current of the sense devices, which spreads over about three decades from ss_cold to ff_hot at 0.45 V. At ff_hot all three inverters ran fully starved from 0.3 to 0.6 V and the CM stayed near 0.57 V (cm_step and ota_step printed 1000). At ss_cold a 20 mV disturbance moved the CM by 72 mV.
 
-The second cmfb sensed with two NMOS pairs against vdd/2 and drove a cmc diode that fiota mirrored into its CM sources, against fixed 10 to 21 nA sinks. It could pull the CM down only at the fixed sink current, which in the ss_cold channel frames left the CM 125 mV high at the start of the reset-level conversion (design review, RV11).
+The second cmfb sensed with two NMOS pairs against vdd/2 and drove a cmc diode that fiota mirrored into its CM sources, against fixed 10 to 21 nA sinks. It could pull the CM down only at the fixed sink current, which in the ss_cold channel frames left the CM 125 mV high at the start of the reset-level conversion.
 
 Several versions of the present design failed on the way, all in hand runs on the schematic:
 
