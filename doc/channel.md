@@ -51,6 +51,86 @@ window sat 2.67 mV off its window average. The reset phase and the bypass are co
 at 1 MHz the bypass lasts 13 us, under two of its 8 us time constants, and the column is still
 moving at t0.
 
+## Start-up from a supply ramp
+
+The bench channel_startup (bench/channel_startup.sp) checks that the whole channel starts by itself
+before the logic does anything. It holds the same netlist as the channel bench, with every block as
+transistors, the pixel and the 2 pF column line. vdd, vddh and vddd ramp from 0 in 10 us after 1 us
+through 100 Ohm each, while VPIX stays at 1.2 V. The logic is held in reset as its bridges would
+hold it: rst and byp are tied through 1 kOhm to the VDDD source and row select through 1 kOhm to
+ground. VREF is 0.5 V through 1 kOhm, and the 500 kHz clock runs at full VDDD level with 5 ns edges
+through 200 Ohm from the start. No node gets an initial condition and no XSPICE device is used. The
+run is 44 us long.
+
+The deck reads five parts and prints, for each, the time from the start of the ramp after which it
+holds. A level is averaged over every 2 us clock period and holds once every later period stays in
+its band around the last one. A level that still moves by more than a quarter of its band over the
+last 8 us gets 1000, because its final value is not known then.
+
+| Part | Holds when | Band and reason |
+|---|---|---|
+| OTA (settle_ota_us) | every period of fiota's C-element output q, timed at vdd/2, lies within 20% of the mean period of the last 4 us, and q still toggles at the end | the period follows the input CM, which drifts with the output CM, while a stall or a lost cycle doubles a period |
+| Output CM (settle_cm_us) | (outp + outn)/2 stays within 10 mV | the CM loop's 7 us time constant takes 10 mV to about 0.1 mV within the 32 us of reset cycles |
+| vcm (settle_vcm_us) | intcap's vcm stays within 20 mV | vcm is used only after the reset is released, which pulls it to about 0.29 V anyway |
+| Comparator (settle_comp_us) | at each rising clk edge d and dout are within 10% of a rail, and sclk rises exactly once in the next period | the sequencer samples dout at that edge |
+| Bias (settle_bias_us) | rb stays within 10 mV (2%) and ends within 5 mV of vref | as the startup row |
+
+settle_us is the latest of the five. The project's own row channel_startup holds it to 30 us,
+because the channel bench releases the logic reset at 30 us.
+
+### Results
+
+`signoff sim signoff/beadle.toml channel_startup --corner CORNER` at commit f455476, schematic:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settle_us (limit 30 us) | 1000 | 1000 | 1000 |
+| settle_ota_us | 14.56 | 17.83 | 15.00 |
+| fosc_mhz at the end | 1.72 | 0.99 | 1.34 |
+| settle_comp_us | 13.50 | 15.50 | 7.50 |
+| settle_bias_us | 17 | 19 | 17 |
+| settle_cm_us | 1000 | 1000 | 1000 |
+| cm_v over 42 to 44 us, V | 0.381 | 0.331 | 0.459 |
+| cm_drift_mv over the last 8 us | +23.8 | +20.8 | +9.9 |
+| settle_vcm_us | 1000 | 17 | 1000 |
+| vcm_v over 42 to 44 us, V | 0.499 | 0.432 | 0.363 |
+| vcm_drift_mv over the last 8 us | -9.9 | -0.6 | +26.7 |
+| CPU time of the command, s | 78 | 50 | 70 |
+
+The channel does not start within 30 us at any corner. The OTA oscillates, the comparator resolves
+and the bias holds well within that time everywhere, but the output CM is still slewing at 44 us at
+every corner, and vcm is still moving at tt and ff_hot.
+
+The cause is in the waveforms of hand runs of the same deck lengthened to 150 us (tools/sim,
+schematic, circuits of commit f455476). The tt run had the default gmin, and a second tt run of 32
+us and the ss_cold and ff_hot runs saved the drain currents of fiota's CM and output switches. The
+output CM sits near 0.3 V when the bias comes up (0.298 V at tt, 0.277 V at ss_cold and 0.349 V at
+ff_hot, averaged over 14 to 16 us), because nothing sets it during the ramp. The CM loop then has to
+raise it by 90 to 130 mV, and it can only slew. With the CM far below the reference, both of cmfb's
+pairs steer their tails to the reference side, so the cmc diode carries its largest current and
+fiota's CM sources give at most the tail current above the fixed sinks. That net current charges CL
+and Cint, whose other plate Rin holds, about 8.5 pF a side.
+
+| Corner | CM source, nA | Fixed sink, nA | Output stage, net nA | CM slew, mV/us | CM within 10 mV of its final value | vcm within 20 mV |
+|---|---|---|---|---|---|---|
+| tt | 55.1 | 13.8 | -9.0 | 3.2 | 73 us (final 0.435 V) | 33 us (final 0.490 V) |
+| ss_cold | 34.3 | 6.9 | +1.1 | 2.6 | about 90 us (0.402 V at 116.5 us, still rising) | 17 us |
+| ff_hot | 80.6 | 27.2 | -3.8 | 5.9 | 39 us (final 0.465 V) | 41 us (final 0.382 V) |
+
+Currents are averages over 20 to 30 us on the outp side, and the output stage's net is its
+source switch current minus its sink switch current. The slew is taken over 20 to 30 us (tt), 32
+to 44 us (ss_cold) and 20 to 26 us (ff_hot). The times are counted from the start of the ramp. The
+ss_cold run stopped at 116.5 us with 'timestep too small', so its final CM is not known.
+
+vcm falls to 0.19 V (tt) and 0.08 V (ff_hot) during the ramp, before its starving sources are
+biased, and then creeps back. Its level is set by the balance of two starved sources, whose output
+resistance and the node's capacitance make the approach slow (a few mV/us at ff_hot).
+
+To start in time, the CM must reach vdd/2 within about 10 us of the bias. From 0.28 V at ss_cold
+that is 125 mV in 10 us, at least 12.5 mV/us into 8.5 pF or about 110 nA a side. Holding the outputs
+near the CM reference while the integrator reset is asserted would also do. No circuit was changed
+for this bench.
+
 ## Design failures met
 
 **OTA inputs swapped.** The first channel run had integ_core's summing nodes on fiota's
@@ -110,3 +190,10 @@ at 188.6 us, so it is now set at tt and ff_hot. ss_cold frames run whole without
 **CPU time.** A frame takes about 3500 s of CPU at tt and 3150 s at ff_hot, both with chgtol at
 1e-16 C, and 1100 to 1200 s at ss_cold (runs T and B), against a target of 360 s. The input
 stage of the OTA oscillates at about 1.8 MHz, and ngspice resolves every edge of it.
+
+**No start-up within 30 us.** The first runs of channel_startup at tt, ss_cold and ff_hot printed
+1000, because the output CM was still slewing at the end of the 44 us run. cmfb's CM source can lift
+the CM only by the tail current of its pairs (about 28 nA a side at ss_cold, 53 nA at ff_hot after
+the fixed sink), and the CM starts about 0.1 V below vdd/2 when the bias comes up. The fix is open.
+The CM correction must source about 110 nA a side at ss_cold, or the outputs must be held near the CM
+reference during the reset (see Start-up from a supply ramp).
