@@ -106,7 +106,7 @@ schematic, circuits of commit f455476). The tt run had the default gmin, and a s
 us and the ss_cold and ff_hot runs saved the drain currents of fiota's CM and output switches. The
 output CM sits near 0.3 V when the bias comes up (0.298 V at tt, 0.277 V at ss_cold and 0.349 V at
 ff_hot, averaged over 14 to 16 us), because nothing sets it during the ramp. The CM loop then has to
-raise it by 90 to 130 mV, and it can only slew. With the CM far below the reference, both of cmfb's
+raise it by 115 to 140 mV, and it can only slew. With the CM far below the reference, both of cmfb's
 pairs steer their tails to the reference side, so the cmc diode carries its largest current and
 fiota's CM sources give at most the tail current above the fixed sinks. That net current charges CL
 and Cint, whose other plate Rin holds, about 8.5 pF a side.
