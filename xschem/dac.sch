@@ -60,8 +60,8 @@ C {lab_pin.sym} 1240 0 0 0 {name=l_Mncb4_-20_0 lab=irefn}
 C {lab_pin.sym} 1280 30 0 0 {name=l_Mncb4_20_30 lab=nr}
 C {lab_pin.sym} 1280 0 0 0 {name=l_Mncb4_20_0 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=Mnr1
-w=0.5u
-l=40u
+w=1u
+l=80u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -70,10 +70,10 @@ C {lab_pin.sym} 1700 -30 0 0 {name=l_Mnr1_20_-30 lab=nr}
 C {lab_pin.sym} 1660 0 0 0 {name=l_Mnr1_-20_0 lab=nr}
 C {lab_pin.sym} 1700 30 0 0 {name=l_Mnr1_20_30 lab=vss}
 C {lab_pin.sym} 1700 0 0 0 {name=l_Mnr1_20_0 lab=vss}
-T {reference 10 nA, 2.5 nA a copy, deep in weak inversion} 1720 -75 0 0 0.18 0.18 {}
+T {reference 10 nA, 2.5 nA a copy at gm/Id 27: 1 um wide against the 4 nm width spread, 80 um2 against Vt} 1720 -75 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 0 0 0 {name=Mnr2
-w=0.5u
-l=40u
+w=1u
+l=80u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -83,8 +83,8 @@ C {lab_pin.sym} 2080 0 0 0 {name=l_Mnr2_-20_0 lab=nr}
 C {lab_pin.sym} 2120 30 0 0 {name=l_Mnr2_20_30 lab=vss}
 C {lab_pin.sym} 2120 0 0 0 {name=l_Mnr2_20_0 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=Mnr3
-w=0.5u
-l=40u
+w=1u
+l=80u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -94,8 +94,8 @@ C {lab_pin.sym} -20 260 0 0 {name=l_Mnr3_-20_0 lab=nr}
 C {lab_pin.sym} 20 290 0 0 {name=l_Mnr3_20_30 lab=vss}
 C {lab_pin.sym} 20 260 0 0 {name=l_Mnr3_20_0 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 260 0 0 {name=Mnr4
-w=0.5u
-l=40u
+w=1u
+l=80u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -105,8 +105,8 @@ C {lab_pin.sym} 400 260 0 0 {name=l_Mnr4_-20_0 lab=nr}
 C {lab_pin.sym} 440 290 0 0 {name=l_Mnr4_20_30 lab=vss}
 C {lab_pin.sym} 440 260 0 0 {name=l_Mnr4_20_0 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 260 0 0 {name=Mnu1
-w=0.5u
-l=40u
+w=1u
+l=80u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -115,10 +115,10 @@ C {lab_pin.sym} 860 230 0 0 {name=l_Mnu1_20_-30 lab=nu}
 C {lab_pin.sym} 820 260 0 0 {name=l_Mnu1_-20_0 lab=nr}
 C {lab_pin.sym} 860 290 0 0 {name=l_Mnu1_20_30 lab=vss}
 C {lab_pin.sym} 860 260 0 0 {name=l_Mnu1_20_0 lab=vss}
-T {NMOS unit, 5 copies against the reference's 4 for I_D = 12.5 nA} 880 185 0 0 0.18 0.18 {}
+T {NMOS unit, 5 copies against the reference's 4 for I_D = 12.5 nA, 0.8% ratio spread} 880 185 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 260 0 0 {name=Mnu2
-w=0.5u
-l=40u
+w=1u
+l=80u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -128,8 +128,8 @@ C {lab_pin.sym} 1240 260 0 0 {name=l_Mnu2_-20_0 lab=nr}
 C {lab_pin.sym} 1280 290 0 0 {name=l_Mnu2_20_30 lab=vss}
 C {lab_pin.sym} 1280 260 0 0 {name=l_Mnu2_20_0 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=Mnu3
-w=0.5u
-l=40u
+w=1u
+l=80u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -139,8 +139,8 @@ C {lab_pin.sym} 1660 260 0 0 {name=l_Mnu3_-20_0 lab=nr}
 C {lab_pin.sym} 1700 290 0 0 {name=l_Mnu3_20_30 lab=vss}
 C {lab_pin.sym} 1700 260 0 0 {name=l_Mnu3_20_0 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=Mnu4
-w=0.5u
-l=40u
+w=1u
+l=80u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -150,8 +150,8 @@ C {lab_pin.sym} 2080 260 0 0 {name=l_Mnu4_-20_0 lab=nr}
 C {lab_pin.sym} 2120 290 0 0 {name=l_Mnu4_20_30 lab=vss}
 C {lab_pin.sym} 2120 260 0 0 {name=l_Mnu4_20_0 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=Mnu5
-w=0.5u
-l=40u
+w=1u
+l=80u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -240,8 +240,8 @@ C {lab_pin.sym} 400 780 0 0 {name=l_Mnsn_-20_0 lab=gnn}
 C {lab_pin.sym} 440 810 0 0 {name=l_Mnsn_20_30 lab=no}
 C {lab_pin.sym} 440 780 0 0 {name=l_Mnsn_20_0 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 780 0 0 {name=Mprt1
-w=0.5u
-l=20u
+w=1u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -252,8 +252,8 @@ C {lab_pin.sym} 860 750 0 0 {name=l_Mprt1_20_-30 lab=pr}
 C {lab_pin.sym} 860 780 0 0 {name=l_Mprt1_20_0 lab=vddh}
 T {PMOS reference on vddh, self-cascoded diode sunk by irefp four copies of the unit's composite device, so a unit of five copies carries 12.5 nA top 5x weaker than bottom} 880 705 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 780 0 0 {name=Mprt2
-w=0.5u
-l=20u
+w=1u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -263,8 +263,8 @@ C {lab_pin.sym} 1240 780 0 0 {name=l_Mprt2_-20_0 lab=irefp}
 C {lab_pin.sym} 1280 750 0 0 {name=l_Mprt2_20_-30 lab=pr}
 C {lab_pin.sym} 1280 780 0 0 {name=l_Mprt2_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=Mprt3
-w=0.5u
-l=20u
+w=1u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -274,8 +274,8 @@ C {lab_pin.sym} 1660 780 0 0 {name=l_Mprt3_-20_0 lab=irefp}
 C {lab_pin.sym} 1700 750 0 0 {name=l_Mprt3_20_-30 lab=pr}
 C {lab_pin.sym} 1700 780 0 0 {name=l_Mprt3_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 780 0 0 {name=Mprt4
-w=0.5u
-l=20u
+w=1u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -285,8 +285,8 @@ C {lab_pin.sym} 2080 780 0 0 {name=l_Mprt4_-20_0 lab=irefp}
 C {lab_pin.sym} 2120 750 0 0 {name=l_Mprt4_20_-30 lab=pr}
 C {lab_pin.sym} 2120 780 0 0 {name=l_Mprt4_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=Mprb1
-w=0.5u
-l=4u
+w=1u
+l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -295,10 +295,10 @@ C {lab_pin.sym} 20 1070 0 0 {name=l_Mprb1_20_30 lab=pr}
 C {lab_pin.sym} -20 1040 0 0 {name=l_Mprb1_-20_0 lab=irefp}
 C {lab_pin.sym} 20 1010 0 0 {name=l_Mprb1_20_-30 lab=vddh}
 C {lab_pin.sym} 20 1040 0 0 {name=l_Mprb1_20_0 lab=vddh}
-T {bottom, composite L 24u, 2.5 nA a copy} 40 965 0 0 0.18 0.18 {}
+T {bottom, composite L 48u, 2.5 nA a copy, 1 um wide for a 0.5% ratio spread} 40 965 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=Mprb2
-w=0.5u
-l=4u
+w=1u
+l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -308,8 +308,8 @@ C {lab_pin.sym} 400 1040 0 0 {name=l_Mprb2_-20_0 lab=irefp}
 C {lab_pin.sym} 440 1010 0 0 {name=l_Mprb2_20_-30 lab=vddh}
 C {lab_pin.sym} 440 1040 0 0 {name=l_Mprb2_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1040 0 0 {name=Mprb3
-w=0.5u
-l=4u
+w=1u
+l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -319,8 +319,8 @@ C {lab_pin.sym} 820 1040 0 0 {name=l_Mprb3_-20_0 lab=irefp}
 C {lab_pin.sym} 860 1010 0 0 {name=l_Mprb3_20_-30 lab=vddh}
 C {lab_pin.sym} 860 1040 0 0 {name=l_Mprb3_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1040 0 0 {name=Mprb4
-w=0.5u
-l=4u
+w=1u
+l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -330,8 +330,8 @@ C {lab_pin.sym} 1240 1040 0 0 {name=l_Mprb4_-20_0 lab=irefp}
 C {lab_pin.sym} 1280 1010 0 0 {name=l_Mprb4_20_-30 lab=vddh}
 C {lab_pin.sym} 1280 1040 0 0 {name=l_Mprb4_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1040 0 0 {name=Mpub1
-w=0.5u
-l=4u
+w=1u
+l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -342,8 +342,8 @@ C {lab_pin.sym} 1700 1010 0 0 {name=l_Mpub1_20_-30 lab=vddh}
 C {lab_pin.sym} 1700 1040 0 0 {name=l_Mpub1_20_0 lab=vddh}
 T {PMOS unit, 5 copies against the reference's 4 for I_D = 12.5 nA} 1720 965 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1040 0 0 {name=Mpub2
-w=0.5u
-l=4u
+w=1u
+l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -353,8 +353,8 @@ C {lab_pin.sym} 2080 1040 0 0 {name=l_Mpub2_-20_0 lab=irefp}
 C {lab_pin.sym} 2120 1010 0 0 {name=l_Mpub2_20_-30 lab=vddh}
 C {lab_pin.sym} 2120 1040 0 0 {name=l_Mpub2_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=Mpub3
-w=0.5u
-l=4u
+w=1u
+l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -364,8 +364,8 @@ C {lab_pin.sym} -20 1300 0 0 {name=l_Mpub3_-20_0 lab=irefp}
 C {lab_pin.sym} 20 1270 0 0 {name=l_Mpub3_20_-30 lab=vddh}
 C {lab_pin.sym} 20 1300 0 0 {name=l_Mpub3_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1300 0 0 {name=Mpub4
-w=0.5u
-l=4u
+w=1u
+l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -375,8 +375,8 @@ C {lab_pin.sym} 400 1300 0 0 {name=l_Mpub4_-20_0 lab=irefp}
 C {lab_pin.sym} 440 1270 0 0 {name=l_Mpub4_20_-30 lab=vddh}
 C {lab_pin.sym} 440 1300 0 0 {name=l_Mpub4_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1300 0 0 {name=Mpub5
-w=0.5u
-l=4u
+w=1u
+l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -386,8 +386,8 @@ C {lab_pin.sym} 820 1300 0 0 {name=l_Mpub5_-20_0 lab=irefp}
 C {lab_pin.sym} 860 1270 0 0 {name=l_Mpub5_20_-30 lab=vddh}
 C {lab_pin.sym} 860 1300 0 0 {name=l_Mpub5_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1300 0 0 {name=Mput1
-w=0.5u
-l=20u
+w=1u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -397,8 +397,8 @@ C {lab_pin.sym} 1240 1300 0 0 {name=l_Mput1_-20_0 lab=irefp}
 C {lab_pin.sym} 1280 1270 0 0 {name=l_Mput1_20_-30 lab=pu}
 C {lab_pin.sym} 1280 1300 0 0 {name=l_Mput1_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1300 0 0 {name=Mput2
-w=0.5u
-l=20u
+w=1u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -408,8 +408,8 @@ C {lab_pin.sym} 1660 1300 0 0 {name=l_Mput2_-20_0 lab=irefp}
 C {lab_pin.sym} 1700 1270 0 0 {name=l_Mput2_20_-30 lab=pu}
 C {lab_pin.sym} 1700 1300 0 0 {name=l_Mput2_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1300 0 0 {name=Mput3
-w=0.5u
-l=20u
+w=1u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -419,8 +419,8 @@ C {lab_pin.sym} 2080 1300 0 0 {name=l_Mput3_-20_0 lab=irefp}
 C {lab_pin.sym} 2120 1270 0 0 {name=l_Mput3_20_-30 lab=pu}
 C {lab_pin.sym} 2120 1300 0 0 {name=l_Mput3_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=Mput4
-w=0.5u
-l=20u
+w=1u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -430,8 +430,8 @@ C {lab_pin.sym} -20 1560 0 0 {name=l_Mput4_-20_0 lab=irefp}
 C {lab_pin.sym} 20 1530 0 0 {name=l_Mput4_20_-30 lab=pu}
 C {lab_pin.sym} 20 1560 0 0 {name=l_Mput4_20_0 lab=vddh}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1560 0 0 {name=Mput5
-w=0.5u
-l=20u
+w=1u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
