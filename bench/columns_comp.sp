@@ -14,7 +14,7 @@ ccp cp 0 1p
 rcn cn_source cn 5k
 ccn cn 0 1p
 
-* clock at the logic level through 1 kOhm, rising at 1 us + k x 2 us
+* clock at the logic level through 1 kOhm, rising at 1 us
 vclk clk_source 0 pulse(0 {vddd} 1u 1n 1n 999n 2u)
 rclk clk_source clk 1k
 
@@ -34,16 +34,18 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* successive approximation of the threshold of xin, one decision per clock edge
-* The transient stops while clk is low, 1.2 us after each edge, where d holds that edge's decision
-* and xin can change for the next one. d = 1 means xin is above the threshold.
+* successive approximation of the threshold of xin, one short transient a decision
+* Each transient starts from the operating point with clk low, so the latch starts reset, and ends
+* 0.3 us after the edge, where d holds the decision. d = 1 means xin is above the threshold.
 let target = 0
 let stride = 0.064
 let k = 0
-stop when time > 2.2u
-tran 10n 24.4u 0 200n
-wrdata comp_bias.txt v(rb) i(vrarray) v(vref)
 while k < 12
+  alter vxin dc = $&target
+  tran 10n 1.3u 0 100n
+  if k = 0
+    wrdata comp_bias.txt v(rb) i(vrarray) v(vref)
+  end
   let last = length(v(d)) - 1
   let level = v(d)[last]
   let applied = v(xin)[last]
@@ -56,13 +58,6 @@ while k < 12
   end
   let stride = stride / 2
   let k = k + 1
-  if k < 12
-    alter vxin dc = $&target
-    let tstop = 2.2e-6 + 2e-6 * k
-    delete all
-    stop when time > $&tstop
-    resume
-  end
 end
 .endc
 .end
