@@ -36,7 +36,7 @@ def read_table(text, columns):
 
 
 STATIC_COLUMNS = ["v(vinp)", "v(vinn)", "v(sump)", "v(sumn)", "i(vsump)", "i(vsumn)",
-                  "v(rb)", "i(vrarray)", "v(vref)"]
+                  "v(rb)", "i(vrarray)", "v(vref)", "i(virefn)", "i(virefp)"]
 
 
 def static(table):
@@ -61,6 +61,9 @@ def static(table):
         # the source on sump takes what the NMOS unit leaves, the one on sumn what the PMOS unit gives
         unit_current = current[0] - drop[0] / resistance
         result[unit] = -unit_current if side == "p" else unit_current
+    # both probes carry the reference current from the bias towards the DAC
+    result["irefn"] = table["i(virefn)"][0]
+    result["irefp"] = table["i(virefp)"][0]
     result.update(bias(table, 0))
     return result
 
@@ -175,6 +178,8 @@ def sample_figures(parts, ota_offset, comp_offset):
         "rinp_rb": parts["rin_p"] / parts["rb"],
         "rinn_rb": parts["rin_n"] / parts["rb"],
         "ib_na": parts["ib"] * 1e9,
+        "irefn_na": parts["irefn"] * 1e9,
+        "irefp_na": parts["irefp"] * 1e9,
         "vrb_offset_mv": parts["vrb_offset"] * 1e3,
         "ota_offset_mv": ota_offset * 1e3,
         "comp_offset_mv": comp_offset * 1e3,

@@ -18,7 +18,7 @@ def static_case(name):
 
 def parts(unit_n=12.5e-9, unit_p=12.5e-9, rin_p=12e6, rin_n=12e6):
     return {"in": unit_n, "ip": unit_p, "rin_p": rin_p, "rin_n": rin_n, "rb": 10e6,
-            "ib": 50e-9, "vrb_offset": 0.0}
+            "ib": 50e-9, "vrb_offset": 0.0, "irefn": 10e-9, "irefp": 10e-9}
 
 
 def follower(offset, period=0.55e-6, stop=6e-6, settle=2e-6):
@@ -46,6 +46,8 @@ class Static(unittest.TestCase):
         self.assertAlmostEqual(result["ip"] / 12.6e-9, 1, places=9)
         self.assertAlmostEqual(result["rb"] / 10e6, 1, places=9)
         self.assertAlmostEqual(result["vrb_offset"], 1e-3, places=12)
+        self.assertAlmostEqual(result["irefn"] / 10e-9, 1, places=9)
+        self.assertAlmostEqual(result["irefp"] / 10.1e-9, 1, places=9)
 
     def test_full_scale_of_the_known_case(self):
         result = figures.sample_figures(figures.static(static_case("columns_static_known.txt")), 0, 0)
