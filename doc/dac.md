@@ -6,9 +6,11 @@ The DAC has two cascoded unit current sources of I_D = 12.5 nA, an NMOS unit on 
 
 Each unit is five copies of a unit device, one instance per copy, so every copy gets its own mismatch draw, and each reference is four copies of the same device fed 10 nA, so the unit carries 5/4 of the reference: 12.5 nA. I_D is a quarter of the first cut's 50 nA because Rin went up fourfold (see the channel note).
 
-The NMOS reference is a diode of four unit-device copies (w = 0.5 um, l = 40 um, 2.5 nA a copy, deep in weak inversion) under a diode of four unit-cascode copies (w = 1 um, l = 10 um), both fed by irefn, whose top sets the cascode gate. The unit copies sit under five cascodes of the same size, with their gates on irefn. At the unit's current density the upper diode drops exactly the unit cascode's Vgs, so the unit drain nu sits at the reference's own drain nr and the mirror sees equal Vds (0.16 V at tt, 0.21 V at ss_cold, 0.11 V at ff_hot, where the cascode's drain-voltage effect leaves nu 10 mV above nr). At ss_cold with the summing node at 0.34 V the cascode drops out of saturation but still passes the unit current (see the table).
+The NMOS reference is a diode of four unit-device copies (w = 1 um, l = 80 um, 2.5 nA a copy, gm/Id 27) under a diode of four unit-cascode copies (w = 1 um, l = 10 um), both fed by irefn, whose top sets the cascode gate. The unit copies sit under five cascodes of the same size, with their gates on irefn. At the unit's current density the upper diode drops exactly the unit cascode's Vgs, so the unit drain nu sits at the reference's own drain nr and the mirror sees equal Vds (0.15 V at tt, 0.19 V at ss_cold, 0.11 V at ff_hot, where the cascode's drain-voltage effect leaves nu 8 mV above nr). At ss_cold with the summing node at 0.34 V the cascode drops out of saturation but still passes the unit current (see the table).
 
-The PMOS unit is self-cascoded. Each copy is a bottom device (w = 0.5 um, l = 4 um) under a top device (w = 0.5 um, l = 20 um) with a shared gate on irefp, and the reference is four copies of the same pair connected as a diode. The top device is five times weaker, so the bottom runs with about 10 mV across it and the pair behaves as one long device with a cascode's output resistance. It needs about 0.2 V below vddh, so the unit keeps its full current with the summing node at 0.64 V and vddh at 1.08 V.
+The copies are 1 um wide because the kit's width spread (4 nm a device) does not shrink with area: a 0.5 um wide copy has 0.8% of current spread from its width alone. At 2.5 nA a copy, moderate inversion would need W/L near 1/300, which at 1 um width is 300 um2 a copy and a reference that settles far slower than the bias (see the failures below). The copies therefore stay at the first cut's W/L and inversion level, with four times the area. The 5:4 ratio then spreads by 0.82% (one sigma, from the kit's parameters), against 1.7% before, and by 0.93% over the 30 seeds of the columns bench, against 1.40%.
+
+The PMOS unit is self-cascoded. Each copy is a bottom device (w = 1 um, l = 8 um) under a top device (w = 1 um, l = 40 um) with a shared gate on irefp, and the reference is four copies of the same pair connected as a diode. The top device is five times weaker, so the bottom runs with about 10 mV across it and the pair behaves as one long device with a cascode's output resistance. It needs about 0.2 V below vddh, so the unit keeps its full current with the summing node at 0.64 V and vddh at 1.08 V. Its ratio spreads by 0.59% over the 30 seeds of the columns bench, against 1.02% with the first cut's 0.5 um wide devices.
 
 ## Steering
 
@@ -21,22 +23,24 @@ The NMOS switches (w = 0.5 um, l = 0.5 um) are driven by minimum inverters on vd
 | sump, sumn | summing nodes, 0.34 V to 0.64 V |
 | d, db | decision and its complement, vdd level |
 | irefn | 10 nA into the NMOS reference stack |
-| irefp | 10 nA out of the PMOS reference, sits 0.36 V (ff_hot) to 0.46 V (ss_cold) below vddh |
+| irefp | 10 nA out of the PMOS reference, sits 0.28 V (ff_hot) to 0.40 V (ss_cold) below vddh |
 | vdd | NMOS switch drivers |
 | vddh | PMOS unit, reference, switches and level shifter |
 | vss | ground |
 
 ## Measured figures (schematic, dac_glitch)
 
-Currents are with d = 0 (ip from the PMOS unit into sump, in from the NMOS unit out of sumn), fed from the real bias. The bias delivers a reference of 10.0 nA (tt), 7.52 nA (ss_cold) and 14.7 nA (ff_hot) in each run, so the ideal unit current is 12.5, 9.40 and 18.4 nA. Runs dac_glitch_tt, dac_glitch_ss_cold and dac_glitch_ff_hot of this sizing.
+Currents are with d = 0 (ip from the PMOS unit into sump, in from the NMOS unit out of sumn), fed from the real bias. The bias delivers references of 10.01 and 9.98 nA (tt), 7.53 and 7.51 nA (ss_cold) and 14.73 and 14.61 nA (ff_hot) for irefn and irefp (see the bias note), so the ideal unit currents are 1.25 times these.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ip_na at 0.34 / 0.45 / 0.64 V | 12.52 / 12.52 / 12.51 | 9.40 / 9.40 / 9.38 | 18.40 / 18.39 / 18.36 |
-| in_na at 0.34 / 0.45 / 0.64 V | 12.52 / 12.53 / 12.54 | 9.40 / 9.41 / 9.41 | 18.57 / 18.64 / 18.71 |
-| qglitch_fc (q_up + q_dn) | 0.006 | -0.004 | 0.007 |
+| ip_na at 0.34 / 0.45 / 0.64 V | 12.46 / 12.46 / 12.44 | 9.39 / 9.38 / 9.37 | 18.16 / 18.15 / 18.11 |
+| in_na at 0.34 / 0.45 / 0.64 V | 12.49 / 12.51 / 12.54 | 9.39 / 9.41 / 9.42 | 18.44 / 18.51 / 18.60 |
+| qglitch_fc (q_up + q_dn) | 0.011 | 0.088 | 0.007 |
 
-The NMOS unit runs 0.2% (tt) to 1.4% (ff_hot) above the PMOS unit. The span follows the sum of the two, so it is 0.7% wide at ff_hot, about -0.5 LSB at 90%; the NMOS cascode's drain-voltage effect at 70 C is the cause, and a longer cascode is the next step. The charge rule asks for q_up + q_dn of at most 1.2 fC, and the worst is 0.007 fC.
+These come from bench/dac_glitch.sp run by tools/sim at each corner on the schematic of commit 1f30204, with num_threads=1 set in the run folder's .spiceinit. The NMOS unit runs 0.4% (tt) to 2.0% (ff_hot) above the PMOS unit. The span follows the sum of the two, which is within 0.3% of 2.5 times the mean reference at every corner. The charge rule asks for q_up + q_dn of at most 1.2 fC, and the worst is 0.088 fC at ss_cold, where the larger reference capacitance leaves a slow drift of a few pA in the bench's 20 us window.
+
+Without mismatch, the columns bench gives a full scale of -0.20% (tt), -0.08% (ss_cold) and -0.47% (ff_hot) against 600 mV, where the first cut gave +0.15%, -0.01% and +0.54% (`signoff sim signoff/beadle.toml columns --corner tt,ss_cold,ff_hot --samples 0`, commit b2ae3e6 and the first cut's cells in a scratch clone). At 90% of a 400 mV swing a span 1% smaller raises the code by about 0.8 LSB, so these shifts move err90 by about +0.3 LSB at tt and +0.8 LSB at ff_hot. This is an estimate; the channel frames were not run.
 
 The first cut (50 nA units, a single 10 nA reference device under a stacked cascode) gave ip 49.98 and in 50.24 nA at tt and 0.45 V, 73.31 and 73.88 nA at ff_hot, and qglitch_fc 0.012 to 0.030.
 
@@ -51,3 +55,8 @@ The first cascode-bias choice (Mncb strong, unit drain near 0.1 V at ff_hot) lef
 The first dac_glitch deck measured unit currents during the first 50 us and the transitions 10 us after a summing-node step. The NMOS reference gates carry about 2 pF on 10 nA and settle with a time constant near 12 us, so both readings were still drifting (in_na 49.16 instead of 50.0 at 0.34 V, qglitch_fc 1.5 fC from the drift alone). The deck now holds 0.45 V for 150 us, takes the transitions first and steps the summing nodes afterwards.
 
 Scaling the unit to 12.5 nA first kept the stacked NMOS reference (cascode-bias diode, reference cascode, reference device) with four reference copies. The reference cascode then sat in triode with its drain at the reference gate (0.16 V), so the reference drain was 67 mV below the unit drain and the NMOS unit read 2.3% high at tt. The reference is now a plain diode under a diode of four unit-cascode copies, which puts the unit drain at the reference drain (0.3% at tt).
+
+Four times the copies' area was not free of trouble. NMOS copies of w = 1 um, l = 160 um put about 6 pF on nr, and in the dac_glitch bench the NMOS unit was still settling at 140 to 150 us (in_na 12.21 at 0.45 V against 12.49 later, qglitch_fc 1.5 fC at tt and 3.2 fC at ss_cold). Copies of w = 0.5 um, l = 160 um reach moderate inversion with the area of the final 1 x 80 um copies, but their 5:4 ratio fell 1.8% short at ff_hot. The final copies are 1 x 80 um.
+
+In two trial sizings (1 x 80 um NMOS copies with the 2 x 40 um bias units, and 0.5 x 100 um copies) the dac_glitch deck stopped at tt with 'timestep too small' on the summing-node source, near 11 us into the supply ramp. The final sizing did not stop at any corner, but the stall is numerical and may come back with other sizes.
+
