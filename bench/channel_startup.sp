@@ -241,5 +241,6 @@ echo "vcm_v = $&final_vcm"
 echo "vcm_drift_mv = $&drift_vcm"
 echo "rb_v = $&final_rb"
 echo "valid_instants = $&valid_instants"
+rusage time
 .endc
 .end

@@ -93,5 +93,6 @@ echo "select_step_mv = $&select_step_mv"
 echo "transfer_step_mv = $&transfer_step_mv"
 echo "cm_move_mv = $&cm_move_mv"
 echo "cm_err_mv = $&cm_err_mv"
+rusage time
 .endc
 .end

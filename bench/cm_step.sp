@@ -77,5 +77,6 @@ echo "cm_out_v = $&cm_v"
 echo "cm_step_mv = $&cm_step_mv"
 echo "overshoot_pct = $&ovs"
 echo "icmfb_na = $&icmfb_na"
+rusage time
 .endc
 .end

@@ -92,5 +92,6 @@ foreach case xlow xmid xhigh
   echo "input_cm_v_$case = $&incm"
 end
 echo "overshoot_pct = $&worst"
+rusage time
 .endc
 .end
