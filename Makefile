@@ -8,7 +8,7 @@ COSIM := build/cosim/beadle_cosim.so
 RTL := rtl/beadle_seq.sv rtl/beadle_cosim.sv
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists schematics cosim channel test logic unit signoff flow clean
+.PHONY: all netlists schematics cosim channel channel-fine test logic unit signoff flow clean
 
 all: netlists cosim channel
 
@@ -32,6 +32,12 @@ $(COSIM): $(RTL)
 
 channel: netlists cosim
 	signoff sim signoff/beadle.toml channel --corner tt
+
+# one frame a corner at the fine settings of the first sign-off runs, to compare with the fast ones
+channel-fine: netlists cosim
+	for corner in tt ss_cold ff_hot; do \
+	  BEADLE_FRAME_SETTINGS=fine BEADLE_LEVELS=50 signoff sim signoff/beadle.toml channel --corner $$corner || exit 1; \
+	done
 
 logic:
 	@mkdir -p build/logic

@@ -18,7 +18,7 @@ FRAME_CYCLES = 288
 # Simulator settings of the frames. The fast ones are the bench's own, the fine ones are those of the
 # first sign-off runs, kept for `make channel-fine`, which checks that both give the same codes.
 SETTINGS = {
-    "fast": ".option xtrtol=7 chgtol=3e-15",
+    "fast": ".option xtrtol=7 chgtol=1e-15",
     "fine": ".option chgtol=1e-16",
 }
 
@@ -126,7 +126,8 @@ def parse_levels(text):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--clock", type=float, default=500e3)
-    parser.add_argument("--levels", default="10,50,90", help="percentages of a 400 mV swing")
+    parser.add_argument("--levels", default=os.environ.get("BEADLE_LEVELS", "10,50,90"),
+                        help="percentages of a 400 mV swing")
     args = parser.parse_args()
     try:
         levels = parse_levels(args.levels)

@@ -51,10 +51,8 @@ rrin_bypass rin_bypass_logic rin_bypass 1k
 rrow_select row_select_logic rs 1k
 
 * rshunt puts 1 TOhm on every node, because without it a tt run stopped at 37.5 us with
-* 'timestep too small'. It draws 0.5 pA at 0.5 V, far below any current here.
-* channel.py adds chgtol=1e-16 at tt and ff_hot, where frames stopped with 'timestep too small' at the
-* default of 1e-14 C (188.6 us at tt, 21.5 us at ff_hot). It doubles the CPU time, and ss_cold frames
-* run whole without it.
+* 'timestep too small'. It draws 0.5 pA at 0.5 V, far below any current here. channel.py adds
+* the charge tolerance and the truncation tolerance of the frame (see the channel note).
 .option method=gear reltol=1e-4 rshunt=1e12
 .save v(col) v(integrator_reset_logic) v(valid) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 + i(vvdd) i(vvddh) i(vvddd) i(vvref) v(decision) v(xchannel.outp) v(xchannel.outn)
