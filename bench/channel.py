@@ -15,12 +15,19 @@ RELEASE = 30e-6
 FRAME_CYCLES = 288
 
 
-# Simulator settings of the frames. The fast ones are the bench's own, the fine ones are those of the
-# first sign-off runs, kept for `make channel-fine`, which checks that both give the same codes.
+# Simulator settings of the frames, tried in this order. A frame at the fast settings sometimes stops
+# with 'timestep too small' (see the channel note), and such a level is run again at the fine settings
+# of the first sign-off runs, which `make channel-fine` also uses to check the fast codes.
 SETTINGS = {
     "fast": ".option xtrtol=7 chgtol=1e-15",
     "fine": ".option chgtol=1e-16",
 }
+STALL = "Timestep too small"
+
+
+def stalled(code, log):
+    """True when ngspice stopped on a time step collapse, the one failure that finer settings mend."""
+    return code != 0 and STALL.lower() in log.lower()
 
 
 def spiceinit(folder):
@@ -144,11 +151,12 @@ def main():
 
     stop = RELEASE + (FRAME_CYCLES + 3) * period
     frame = (ROOT / "bench/channel_frame.sp").read_text().split("\n", 1)[1]
-    settings = os.environ.get("BEADLE_FRAME_SETTINGS", "fast")
-    if settings not in SETTINGS:
-        raise SystemExit(f"BEADLE_FRAME_SETTINGS is {settings!r}, not one of {', '.join(SETTINGS)}")
-    processes = {}
-    for percent in levels:
+    chosen = os.environ.get("BEADLE_FRAME_SETTINGS")
+    if chosen is not None and chosen not in SETTINGS:
+        raise SystemExit(f"BEADLE_FRAME_SETTINGS is {chosen!r}, not one of {', '.join(SETTINGS)}")
+    ladder = [chosen] if chosen else list(SETTINGS)
+
+    def launch(percent, settings):
         deck = header(f"Beadle channel frame at {percent}%") + "\n".join([
             f".param period={period:.6e} t_stop={stop:.6e} fd_step={steps[percent]:.6f}",
             f'.model logic d_cosim simulation="{cosim}"',
@@ -157,13 +165,29 @@ def main():
         folder = base / f"level{percent}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "stimulus.txt").write_text(stimulus(period, RELEASE, stop))
-        processes[percent] = run(folder, deck)
+        return run(folder, deck)
+
+    outcomes = {percent: (None, "", 0.0, 0) for percent in levels}
+    waiting = list(levels)
+    for step, settings in enumerate(ladder):
+        processes = {percent: launch(percent, settings) for percent in waiting}
+        waiting = []
+        for percent, process in processes.items():
+            code, cpu = wait(process)
+            folder = base / f"level{percent}"
+            log = (folder / "run.log").read_text(errors="replace")
+            outcomes[percent] = (code, log, outcomes[percent][2] + cpu, step + 1)
+            if stalled(code, log) and step + 1 < len(ladder):
+                (folder / "run.log").rename(folder / f"run_{settings}.log")
+                print(f"# level {percent}%: stopped at the {settings} settings, run again at the {ladder[step + 1]} ones")
+                waiting.append(percent)
+        if not waiting:
+            break
 
     frames, failed = {}, []
-    for percent, process in processes.items():
-        code, cpu = wait(process)
+    for percent, (code, log, cpu, runs) in outcomes.items():
         print(f"cpu{percent}_s = {cpu:.1f}")
-        log = (base / f"level{percent}/run.log").read_text(errors="replace")
+        print(f"runs{percent} = {runs}")
         if code != 0:
             failed.append(f"level {percent}%: ngspice exit {code}")
             continue

@@ -28,6 +28,20 @@ class Levels(unittest.TestCase):
                 channel.parse_levels(text)
 
 
+class Stall(unittest.TestCase):
+    STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 0.000444559, timestep = 6.25e-20: cause unrecorded.\n"
+
+    def test_time_step_collapse_is_a_stall(self):
+        self.assertTrue(channel.stalled(1, "Circuit: frame\n" + self.STOPPED))
+
+    def test_clean_run_is_not(self):
+        self.assertFalse(channel.stalled(0, "Circuit: frame\ncode_bits = 0 0 0 0 0 0 0 0 0\n"))
+
+    def test_other_failures_are_not_run_again(self):
+        self.assertFalse(channel.stalled(1, "Error on line 12: unknown subckt: channel\n"))
+        self.assertFalse(channel.stalled(139, ""))
+
+
 class Stimulus(unittest.TestCase):
     @staticmethod
     def rows(text):

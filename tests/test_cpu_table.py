@@ -19,11 +19,14 @@ class Table(unittest.TestCase):
         runs = {
             "channel/tt/level10": log(100.5), "channel/tt/level90": log(300.25),
             "channel/tt/pixel": log(0.25), "channel/ff_hot/level10": log(80),
+            "channel/ff_hot/level50": log(20.5),
             "ota_step/tt": log(20), "ota_step/ss_cold": log(31),
         }
         for path, text in runs.items():
             (self.spec / path).mkdir(parents=True)
             (self.spec / path / "run.log").write_text(text)
+        # a level stopped at the fast settings and run again keeps both logs
+        (self.spec / "channel/ff_hot/level50/run_fast.log").write_text(log(7))
 
     def tearDown(self):
         self.folder.cleanup()
@@ -32,12 +35,12 @@ class Table(unittest.TestCase):
         table, missing = cpu_table.collect(self.spec)
         self.assertEqual(missing, [])
         self.assertAlmostEqual(table["channel"]["tt"], 401.0)
-        self.assertAlmostEqual(table["channel"]["ff_hot"], 80.0)
+        self.assertAlmostEqual(table["channel"]["ff_hot"], 100.5 + 7.0)
         self.assertEqual(table["ota_step"], {"tt": 20.0, "ss_cold": 31.0})
 
     def test_grand_total(self):
         text = cpu_table.render(*cpu_table.collect(self.spec))
-        self.assertTrue(text.splitlines()[-1].endswith("532.0"))
+        self.assertTrue(text.splitlines()[-1].endswith("559.5"))
         self.assertIn("ota_step", text)
 
     def test_log_without_time_is_listed(self):

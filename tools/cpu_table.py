@@ -23,10 +23,11 @@ def analysis_seconds(text):
 
 
 def collect(spec_folder):
-    """{bench: {point: seconds}} over every run.log below spec/BENCH/POINT, and the logs without a time."""
+    """{bench: {point: seconds}} over every run*.log below spec/BENCH/POINT (a frame run again after a
+    stall keeps its first log as run_SETTINGS.log), and the logs without a time."""
     table, missing = {}, []
     for point in sorted(path for path in Path(spec_folder).glob("*/*") if path.is_dir()):
-        logs = sorted(point.rglob("run.log"))
+        logs = sorted(point.rglob("run*.log"))
         if not logs:
             continue
         total = 0.0
