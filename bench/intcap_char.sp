@@ -1,16 +1,13 @@
 intcap characterization: reset-path R_on, off leakage, driver current
 
-* supplies, cell supply separate from the bias stand-ins
+* supplies, with the R_on cell on its own
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
-Vddb vddb 0 {vdd}
 Vddd vddd 0 {vddd}
 
-* starving bias stand-ins
-Inst vddb nstarve 20n
-XMnref nstarve nstarve 0 0 sg13_lv_nmos w=0.5u l=5u ng=1 m=1
-Ipst pstarve 0 20n
-XMpref pstarve pstarve vddb vddb sg13_lv_pmos w=0.5u l=2u ng=1 m=1
+* The cell no longer uses its starving ports, so they are tied off.
+Rnstarve nstarve 0 1k
+Rpstarve pstarve vdd 1k
 
 * rst from the logic, vddd level, 1 ns edges, 1 kOhm driver
 Vrst rstsrc 0 pulse(0 {vddd} 4u 1n 1n 6u 40u)
@@ -34,7 +31,7 @@ Vrono ronoutn cmref 0
 Xron ronsump ronsumn ronoutp ronoutn rsthigh rsthigh ronbypon ronbypb nstarve pstarve vddr 0 intcap
 
 .option method=gear reltol=1e-4
-.save v(cmref) v(rst) v(xdut.rston) v(xdut.rstb) v(xdut.mids) v(xdut.vcm) i(vdd) i(vsump) i(vsumn) i(vronp)
+.save v(cmref) v(rst) v(xdut.rston) v(xdut.rstb) v(xdut.mids) v(xdut.mido) v(xdut.vcm) i(vdd) i(vsump) i(vsumn) i(vronp)
 
 .control
 * leakage and R_on at 0.34, 0.45 and 0.64 V
@@ -57,11 +54,28 @@ echo "ron_kohm = $&ronk"
 echo "ron_cint_us = $&roncint"
 
 * driver current over a 6 us reset and the 30 us after it
+* A failed meas keeps the old value of its vector, so each one starts at 1000.
 tran 10n 40u
+let iavg = 1000
+let vcmid = 1000
+let vcm_low = 1000
+let vcm_high = 1000
+let vcm_2us = 1000
+let vcm_5us = 1000
 meas tran iavg avg i(vdd) from=0 to=40u
-let idrv = -iavg*1e9
 meas tran vcmid find v(xdut.vcm) at=2u
+let idrv = -iavg*1e9
 echo "idrv_na = $&idrv"
 echo "vcm_v = $&vcmid"
+
+* vcm after the release at 10 us, against vcm_v before the pulse
+meas tran vcm_low min v(xdut.vcm) from=10u to=40u
+meas tran vcm_high max v(xdut.vcm) from=10u to=40u
+meas tran vcm_2us find v(xdut.vcm) at=12u
+meas tran vcm_5us find v(xdut.vcm) at=15u
+echo "vcm_low_v = $&vcm_low"
+echo "vcm_high_v = $&vcm_high"
+echo "vcm_2us_v = $&vcm_2us"
+echo "vcm_5us_v = $&vcm_5us"
 .endc
 .end

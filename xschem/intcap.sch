@@ -38,12 +38,14 @@ T {minimum inverter, byp above
 vdd keeps the pmos off} 885 440 0 0 0.2 0.2 {}
 T {four small bypass
 gates in rarray} 1185 440 0 0 0.2 0.2 {}
-T {copies of the 20 nA
-starving references} 1620 440 0 0 0.2 0.2 {}
-T {wide pmos lifts vcm to 0.43 to
-0.50 V at ss_cold and tt} 1620 530 0 0 0.2 0.2 {}
-T {short devices keep vcm within
-0.36 to 0.50 V over corners} 1620 650 0 0 0.2 0.2 {}
+T {equal long diodes, each well on its
+source, so vcm sits at vdd/2} 1620 440 0 0 0.2 0.2 {}
+T {3 nA at tt, 0.2 nA at ss_cold and
+12 nA at ff_hot, far above the leakage} 1620 500 0 0 0.2 0.2 {}
+T {gate capacitance to vdd and to vss
+alike, so vcm follows a supply ramp} 1620 650 0 0 0.2 0.2 {}
+T {not used inside the cell,
+kept in the port list} 1290 705 0 0 0.2 0.2 {}
 T {wire loads, with bypb and bypon
 running to rarray across the core} 1900 650 0 0 0.2 0.2 {}
 
@@ -120,7 +122,7 @@ N 1790 -50 1830 -50 {lab=rston}
 N 2030 -50 2070 -50 {lab=rstb}
 
 N 60 400 1520 400 {lab=vdd}
-N 60 840 2600 840 {lab=vss}
+N 60 840 2380 840 {lab=vss}
 
 N 60 620 230 620 {lab=rst}
 N 230 560 230 680 {lab=rst}
@@ -158,16 +160,17 @@ N 1170 710 1170 840 {lab=vss}
 
 N 1520 400 1520 430 {lab=vdd}
 N 1520 460 1520 430 {lab=vdd}
-N 1520 490 1520 520 {lab=cmtop}
-N 1520 580 1520 640 {lab=vcm}
-N 1520 700 1520 730 {lab=cmbot}
-N 1520 760 1520 790 {lab=vss}
-N 1520 790 1520 840 {lab=vss}
-N 1380 460 1480 460 {lab=pstarve}
-N 1380 760 1480 760 {lab=nstarve}
-N 1480 550 1480 670 {lab=vcm}
-N 1480 610 1520 610 {lab=vcm}
+N 1520 490 1520 520 {lab=vcm}
+N 1480 460 1480 520 {lab=vcm}
+N 1480 520 1520 520 {lab=vcm}
+N 1520 520 1520 610 {lab=vcm}
+N 1520 610 1520 730 {lab=vcm}
 N 1520 610 1560 610 {lab=vcm}
+N 1520 760 1520 730 {lab=vcm}
+N 1520 790 1520 800 {lab=vss}
+N 1520 800 1520 840 {lab=vss}
+N 1480 760 1480 800 {lab=vss}
+N 1480 800 1520 800 {lab=vss}
 
 C {iopin.sym} 60 -400 0 1 {name=p1 lab=sump sim_pinnumber=1}
 C {iopin.sym} 60 100 0 1 {name=p2 lab=sumn sim_pinnumber=2}
@@ -177,8 +180,8 @@ C {ipin.sym} 60 620 0 0 {name=p5 lab=rst sim_pinnumber=5}
 C {ipin.sym} 700 620 0 0 {name=p6 lab=byp sim_pinnumber=6}
 C {opin.sym} 1260 620 0 0 {name=p7 lab=bypon sim_pinnumber=7}
 C {opin.sym} 1000 760 0 0 {name=p8 lab=bypb sim_pinnumber=8}
-C {ipin.sym} 1380 760 0 0 {name=p9 lab=nstarve sim_pinnumber=9}
-C {ipin.sym} 1380 460 0 0 {name=p10 lab=pstarve sim_pinnumber=10}
+C {ipin.sym} 1420 690 0 0 {name=p9 lab=nstarve sim_pinnumber=9}
+C {ipin.sym} 1420 660 0 0 {name=p10 lab=pstarve sim_pinnumber=10}
 C {iopin.sym} 60 400 0 1 {name=p11 lab=vdd sim_pinnumber=11}
 C {iopin.sym} 60 840 0 1 {name=p12 lab=vss sim_pinnumber=12}
 
@@ -365,39 +368,21 @@ C {lab_pin.sym} 1790 -50 0 0 {name=l23 lab=rston}
 C {lab_wire.sym} 2010 0 0 0 {name=l24 lab=vcm}
 C {lab_wire.sym} 1810 -80 0 0 {name=l40 lab=mido}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 460 0 0 {name=Mcmps
-w=0.5u
-l=2u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 460 0 0 {name=Mvcmupper
+w=0.15u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 550 0 0 {name=Mcmp
-w=1u
-l=0.13u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 760 0 0 {name=Mvcmlower
+w=0.15u
+l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1520 550 0 1 {name=l25 lab=vdd text_size_0=0.15}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 670 0 0 {name=Mcmn
-w=0.3u
-l=0.13u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1520 670 0 1 {name=l26 lab=vss text_size_0=0.15}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 760 0 0 {name=Mcmns
-w=0.5u
-l=5u
-ng=1
-m=1
-model=sg13_lv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1560 610 0 1 {name=l27 lab=vcm}
-C {lab_pin.sym} 1520 505 0 1 {name=l28 lab=cmtop}
-C {lab_pin.sym} 1520 715 0 1 {name=l29 lab=cmbot}
 
 C {capa.sym} 1720 760 0 0 {name=Crstb
 value=2f
@@ -420,12 +405,6 @@ m=1}
 C {capa.sym} 2380 760 0 0 {name=Cvcm
 value=2f
 m=1}
-C {capa.sym} 2490 760 0 0 {name=Ccmtop
-value=1f
-m=1}
-C {capa.sym} 2600 760 0 0 {name=Ccmbot
-value=1f
-m=1}
 C {lab_pin.sym} 1720 730 0 0 {name=l30 lab=rstb}
 C {lab_pin.sym} 1830 730 0 0 {name=l31 lab=rston}
 C {lab_pin.sym} 1940 730 0 0 {name=l32 lab=bypb}
@@ -433,8 +412,6 @@ C {lab_pin.sym} 2050 730 0 0 {name=l33 lab=bypon}
 C {lab_pin.sym} 2160 730 0 0 {name=l34 lab=mids}
 C {lab_pin.sym} 2270 730 0 0 {name=l35 lab=mido}
 C {lab_pin.sym} 2380 730 0 0 {name=l36 lab=vcm}
-C {lab_pin.sym} 2490 730 0 0 {name=l37 lab=cmtop}
-C {lab_pin.sym} 2600 730 0 0 {name=l38 lab=cmbot}
 N 1720 790 1720 840 {lab=vss}
 N 1830 790 1830 840 {lab=vss}
 N 1940 790 1940 840 {lab=vss}
@@ -442,5 +419,3 @@ N 2050 790 2050 840 {lab=vss}
 N 2160 790 2160 840 {lab=vss}
 N 2270 790 2270 840 {lab=vss}
 N 2380 790 2380 840 {lab=vss}
-N 2490 790 2490 840 {lab=vss}
-N 2600 790 2600 840 {lab=vss}
