@@ -37,9 +37,12 @@ ccol col 0 2p
 xchannel col vref clk rst byp dout vdd vddh vddd 0 channel
 
 * rshunt as in the channel bench. With the default chgtol and gmin every corner stopped with
-* 'timestep too small' before 15 us, and at ss_cold a smaller chgtol alone (1e-15 or 1e-16 C) still
-* stopped at 8.2 us, as the level shifter flips on the ramp. Both together run at every corner.
-.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-15 gmin=1e-15
+* 'timestep too small' before 15 us, so both are tightened. At ss_cold the sampler latch in comp
+* flips by itself while vdd passes about 0.58 V on the ramp, and with steps of 20 to 50 ns the run
+* stopped there at 8.2 us, so the step is bounded at 10 ns (the tran command's last value). With
+* chgtol at 1e-15 C it then stopped at 20.5 us, where the comparator resolves equal inputs before
+* the bias is up. At 1e-16 C every corner runs whole.
+.option method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 gmin=1e-15
 .save v(vref) v(dout) v(xchannel.rb) v(xchannel.xcore.xota.q) v(xchannel.outp) v(xchannel.outn)
 + v(xchannel.xintcap.vcm) v(xchannel.d) v(xchannel.xcomp.sclk)
 
@@ -47,14 +50,17 @@ xchannel col vref clk rst byp dout vdd vddh vddd 0 channel
 .csparam vddd_level={vddd}
 
 .control
-tran 10n 44u 0 50n
+* The run ends at 60 us, so that an exponential which enters its band at 25 us moves by at most an
+* eighth of the band over the last 10 us, whatever its time constant, and passes the drift guard.
+tran 10n 60u 0 10n
 
 * A failed let keeps the old value of its vector, so every figure starts at a failing value and
 * the temporaries of each pass are cleared first.
 let ramp_start = 1u
 let period = 2u
-let stop_time = 44u
-let windows = 22
+let stop_time = 60u
+let windows = 30
+let guard_windows = 5
 let half = vdd_level / 2
 let npts = length(time)
 let time_before = time[0,npts-2]
@@ -69,7 +75,7 @@ let band_cm = 10m
 let band_vcm = 20m
 let band_rb = 10m
 foreach part cm vcm rb
-  unlet level segment window final settle
+  unlet level segment window final settle guard_start recent
   let level = level_$part
   let segment = (level[0,npts-2] + level[1,npts-1]) / 2 * step
   let window = vector(windows) * 0 - 1
@@ -84,8 +90,9 @@ foreach part cm vcm rb
   end
 
   * A level settles at the end of its last window outside the band around the final window. One
-  * that still moves by a quarter of its band over the last four windows gets 1000, since its final
-  * value is not known then.
+  * whose windows over the last 10 us spread over more than a quarter of its band gets 1000, since
+  * its final value is not known then. The spread, not the difference of two windows, so that a
+  * ringing level cannot pass by ending in phase.
   let band = band_$part
   let final = window[windows-1]
   let last_bad = 0
@@ -99,12 +106,14 @@ foreach part cm vcm rb
     end
   end
   let settle = 1000
-  if (abs(final - window[windows-5]) le band / 4) and (final ge 0)
+  let guard_start = window[windows-1-guard_windows]
+  let recent = window[windows-1-guard_windows,windows-1]
+  if (vecmax(recent) - vecmin(recent) le band / 4) and (vecmin(recent) ge 0)
     let settle = (last_bad - ramp_start) * 1e6
   end
   let settle_$part = settle
   let final_$part = final
-  let drift_$part = (final - window[windows-5]) * 1e3
+  let drift_$part = (final - guard_start) * 1e3
 end
 
 * the bias loop must also hold rb at vref

@@ -34,7 +34,7 @@ xintcap vss intcap
 xcomp vss comp
 bout outp vss v = {cm_final} - {cm_step} * exp(-max(time - {cm_start}, 0) / {cm_tau})
 rout outp outn 1
-brb rb vss v = 0.5 + {rb_error}
+brb rb vss v = 0.5 + {rb_error} + {rb_ring} * sin(2 * pi * time / 10u)
 bd d vss v = {d_level} * (time > {d_from}) * (time < {d_to})
 bdout dout vss v = {dout_level} * (time > {dout_from}) * (time < {dout_to})
 .ends channel
@@ -49,7 +49,7 @@ GOOD = {
     "q_start": 3e-6, "q_period": 600e-9, "q_stop": 1, "q_gap": 1,
     "cm_final": 0.45, "cm_step": 0.15, "cm_start": 5e-6, "cm_tau": 3e-6,
     "vcm_final": 0.45, "vcm_step": 0, "vcm_start": 0, "vcm_tau": 1e-6,
-    "sclk_gap": 1, "rb_error": 0,
+    "sclk_gap": 1, "rb_error": 0, "rb_ring": 0,
     "d_level": 0, "d_from": 0, "d_to": 0,
     "dout_level": 0, "dout_from": 0, "dout_to": 0,
 }
@@ -90,12 +90,20 @@ class KnownAnswers(unittest.TestCase):
         self.assertEqual(figures["settle_bias_us"], 0)
         self.assertAlmostEqual(figures["settle_us"], 13, places=6)
         self.assertAlmostEqual(figures["cm_v"], 0.45, places=4)
-        self.assertEqual(figures["valid_instants"], 21)
+        # instants from 0.5 us every 2 us, each with a whole period before the 60 us end
+        self.assertEqual(figures["valid_instants"], 29)
 
     def test_slower_cm_settles_later(self):
         figures = run(cm_tau=6e-6)
         # 10.5 mV off over 20 to 22 us
         self.assertAlmostEqual(figures["settle_cm_us"], 21, places=6)
+
+    def test_level_settling_at_25_us(self):
+        # windows over 24 to 26 us and 26 to 28 us are 12.2 and 9.4 mV off the final one, and the
+        # last 10 us move by 0.4 mV
+        figures = run(cm_tau=8e-6)
+        self.assertAlmostEqual(figures["settle_cm_us"], 25, places=6)
+        self.assertAlmostEqual(figures["settle_us"], 25, places=6)
 
     def test_vcm_rising(self):
         figures = run(vcm_step=0.1, vcm_start=5e-6, vcm_tau=2e-6)
@@ -132,7 +140,7 @@ class Failures(unittest.TestCase):
         # no sclk edge in the period after the instant at 24.5 us
         figures = run(sclk_gap=24.5e-6)
         self.assertAlmostEqual(figures["settle_comp_us"], 25.5025, places=3)
-        self.assertEqual(figures["valid_instants"], 20)
+        self.assertEqual(figures["valid_instants"], 28)
 
     def test_decision_between_levels(self):
         figures = run(d_level=0.45, d_from=30e-6, d_to=30.7e-6)
@@ -149,6 +157,18 @@ class Failures(unittest.TestCase):
     def test_bias_off_its_reference(self):
         figures = run(rb_error=0.02)
         self.assertEqual(figures["settle_bias_us"], 1000)
+
+    def test_ringing_bias_ending_in_phase(self):
+        # A 10 us ringing of 4 mV puts the last window in phase with the one 10 us earlier, while
+        # the windows of the last 10 us spread over 7.1 mV, against a quarter of the 10 mV band.
+        figures = run(rb_ring=4e-3)
+        self.assertEqual(figures["settle_bias_us"], 1000)
+        self.assertEqual(figures["settle_us"], 1000)
+
+    def test_small_ringing_bias_holds(self):
+        # 1 mV of ringing spreads the windows over 1.8 mV
+        figures = run(rb_ring=1e-3)
+        self.assertEqual(figures["settle_bias_us"], 0)
 
     def test_missing_level_fails(self):
         figures = run(standin=STANDIN.replace("bvcm vcm", "bvcm elsewhere"))
