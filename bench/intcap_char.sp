@@ -31,9 +31,14 @@ Vrono ronoutn cmref 0
 Xron ronsump ronsumn ronoutp ronoutn rsthigh rsthigh ronbypon ronbypb nstarve pstarve vddr 0 intcap
 
 .option method=gear reltol=1e-4
-.save v(cmref) v(rst) v(xdut.rston) v(xdut.rstb) v(xdut.mids) v(xdut.mido) v(xdut.vcm) i(vdd) i(vsump) i(vsumn) i(vronp)
+.save v(cmref) v(rst) v(xdut.rston) v(xdut.rstb) v(xdut.mids) v(xdut.mido) v(xdut.vcm) i(vdd) i(vddr) i(vsump) i(vsumn) i(vronp)
 
 .control
+* idle current of the cell held in reset, which is the vcm generator's and the drivers' leakage
+op
+let icell = -i(vddr)*1e9
+echo "ireset_na = $&icell"
+
 * leakage and R_on at 0.34, 0.45 and 0.64 V
 dc vcm 0.34 0.64 0.01
 let leakp = abs(i(vsump))*1e12
