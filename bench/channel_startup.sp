@@ -50,8 +50,8 @@ xchannel col vref clk rst byp dout vdd vddh vddd 0 channel
 .csparam vddd_level={vddd}
 
 .control
-* The run ends at 60 us, so that an exponential which enters its band at 25 us moves by at most an
-* eighth of the band over the last 10 us, whatever its time constant, and passes the drift guard.
+* The run ends at 60 us, so that an exponential which enters its band at 25 us moves by no more than
+* about an eighth of the band over the last 10 us, whatever its time constant, and passes the guard.
 tran 10n 60u 0 10n
 
 * A failed let keeps the old value of its vector, so every figure starts at a failing value and

@@ -59,77 +59,81 @@ transistors, the pixel and the 2 pF column line. vdd, vddh and vddd ramp from 0 
 through 100 Ohm each, while VPIX stays at 1.2 V. The logic is held in reset as its bridges would
 hold it: rst and byp are tied through 1 kOhm to the VDDD source and row select through 1 kOhm to
 ground. VREF is 0.5 V through 1 kOhm, and the 500 kHz clock runs at full VDDD level with 5 ns edges
-through 200 Ohm from the start. No node gets an initial condition and no XSPICE device is used. The
-run is 44 us long.
+through 200 Ohm from the start. No node gets an initial condition and no XSPICE device is used.
+
+The run is 60 us long, with the time step bounded at 10 ns, chgtol at 1e-16 C and gmin at 1e-15 S
+(see Time-step stalls of the start-up bench under Design failures met). It costs 190 s of CPU at
+tt, 138 s at ss_cold and 157 s at ff_hot (the analysis time in each run's log, commit bf4834c).
 
 The deck reads five parts and prints, for each, the time from the start of the ramp after which it
 holds. A level is averaged over every 2 us clock period and holds once every later period stays in
-its band around the last one. A level that still moves by more than a quarter of its band over the
-last 8 us gets 1000, because its final value is not known then.
+its band around the last one. If the periods of the last 10 us spread over more than a quarter of
+the band, the level gets 1000, because its final value is not known then. The spread catches a
+ringing level that happens to end in phase with itself 10 us earlier. The run is long enough that
+an exponential which enters its band at 25 us moves by no more than about an eighth of the band
+over the last 10 us, whatever its time constant, so a level settling at 25 us is read as settled.
 
-| Part | Holds when | Band and reason |
+Each band is what the channel needs when the logic reset is released. The sequencer then holds the
+integrator in reset for 16 cycles before the first conversion.
+
+| Part | Holds when | What the channel needs at the release |
 |---|---|---|
-| OTA (settle_ota_us) | every period of fiota's C-element output q, timed at vdd/2, lies within 20% of the mean period of the last 4 us, and q still toggles at the end | the period follows the input CM, which drifts with the output CM, while a stall or a lost cycle doubles a period |
-| Output CM (settle_cm_us) | (outp + outn)/2 stays within 10 mV | the CM loop's 7 us time constant takes 10 mV to about 0.1 mV within the 32 us of reset cycles |
-| vcm (settle_vcm_us) | intcap's vcm stays within 20 mV | vcm is used only after the reset is released, which pulls it to about 0.29 V anyway |
-| Comparator (settle_comp_us) | at each rising clk edge d and dout are within 10% of a rail, and sclk rises exactly once in the next period | the sequencer samples dout at that edge |
-| Bias (settle_bias_us) | rb stays within 10 mV (2%) and ends within 5 mV of vref | as the startup row |
+| OTA (settle_ota_us) | every period of fiota's C-element output q, timed at vdd/2, lies within 20% of the mean period of the last 4 us, and q still toggles at the end | a running integrator, so that the reset cycles bring the outputs and summing nodes to their conversion levels. The period follows the input CM, while a stall or a lost cycle doubles a period |
+| Output CM (settle_cm_us) | (outp + outn)/2 stays within 10 mV of its final value | the reset cycles are there for the column step at row select, which moves the CM by up to 14 mV (cm_settle), so the start-up may leave no more than another 10 mV |
+| vcm (settle_vcm_us) | intcap's vcm stays within 20 mV of its final value | vcm holds the middle nodes from the end of the first integrator reset. Within 20 mV the outer gates leak as they do in every later phase (intcap note), so both phases of the first frame see the same leakage |
+| Comparator (settle_comp_us) | at each rising clk edge d and dout are within 10% of a rail, and sclk rises exactly once in the next period | the sequencer samples dout at every edge from the release on |
+| Bias (settle_bias_us) | rb stays within 10 mV (2%) of its final value and ends within 5 mV of vref | every current of the channel copies the bias (column load, starving currents, DAC references), and 2% is the band of the bias's own start-up row |
 
 settle_us is the latest of the five. The project's own row channel_startup holds it to 30 us,
 because the channel bench releases the logic reset at 30 us.
 
 ### Results
 
-`signoff sim signoff/beadle.toml channel_startup --corner CORNER` at commit f455476, schematic:
+`signoff sim signoff/beadle.toml channel_startup --corner CORNER` at commit bf4834c, schematic,
+with vcm from intcap's diode stack and the replica-biased cmfb. Levels marked final are the average
+over 58 to 60 us, and the drifts are the last window against the one 10 us earlier.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| settle_us (limit 30 us) | 1000 | 1000 | 1000 |
-| settle_ota_us | 14.56 | 17.83 | 15.00 |
-| fosc_mhz at the end | 1.72 | 0.99 | 1.34 |
-| settle_comp_us | 13.50 | 15.50 | 7.50 |
-| settle_bias_us | 17 | 19 | 17 |
-| settle_cm_us | 1000 | 1000 | 1000 |
-| cm_v over 42 to 44 us, V | 0.381 | 0.331 | 0.459 |
-| cm_drift_mv over the last 8 us | +23.8 | +20.8 | +9.9 |
-| settle_vcm_us | 1000 | 17 | 1000 |
-| vcm_v over 42 to 44 us, V | 0.499 | 0.432 | 0.363 |
-| vcm_drift_mv over the last 8 us | -9.9 | -0.6 | +26.7 |
-| CPU time of the command, s | 78 | 50 | 70 |
+| settle_us (limit 30 us) | 1000 | 1000 | 31 |
+| settle_ota_us | 22.54 | 29.22 | 21.47 |
+| fosc_mhz at the end | 1.57 | 0.89 | 1.38 |
+| settle_comp_us | 15.50 | 19.50 | 11.50 |
+| valid_instants (of 29) | 21 | 19 | 23 |
+| settle_bias_us | 1000 | 1000 | 29 |
+| rb_v, final | 0.4982 | 0.5023 | 0.4988 |
+| settle_cm_us | 21 | 21 | 31 |
+| cm_v, final | 0.4458 | 0.4016 | 0.4848 |
+| cm_drift_mv | +1.04 | +2.26 | +1.20 |
+| settle_vcm_us | 9 | 13 | 9 |
+| vcm_v, final | 0.4500 | 0.4049 | 0.4950 |
+| vcm_drift_mv | 0.000 | 0.000 | 0.000 |
 
-The channel does not start within 30 us at any corner. The OTA oscillates, the comparator resolves
-and the bias holds well within that time everywhere, but the output CM is still slewing at 44 us at
-every corner, and vcm is still moving at tt and ff_hot.
+vcm and the output CM now settle at every corner. vcm holds within 20 mV by the end of the ramp at
+tt and ff_hot and 3 us after it at ss_cold, and sits at vdd/2 to within 0.1 mV. The CM holds from
+21 us after the start of the ramp at tt and ss_cold. The comparator resolves at every edge from
+19.5 us after the start of the ramp at the latest (ss_cold).
 
-The cause is in the waveforms of hand runs of the same deck lengthened to 150 us (tools/sim,
-schematic, circuits of commit f455476). The tt run had the default gmin, and a second tt run of 32
-us and the ss_cold and ff_hot runs saved the drain currents of fiota's CM and output switches. The
-output CM sits near 0.3 V when the bias comes up (0.298 V at tt, 0.277 V at ss_cold and 0.349 V at
-ff_hot, averaged over 14 to 16 us), because nothing sets it during the ramp. The CM loop then has to
-raise it by 115 to 140 mV, and it can only slew. With the CM far below the reference, both of cmfb's
-pairs steer their tails to the reference side, so the cmc diode carries its largest current and
-fiota's CM sources give at most the tail current above the fixed sinks. That net current charges CL
-and Cint, whose other plate Rin holds, about 8.5 pF a side.
+What keeps the channel from starting within 30 us is the bias. A hand copy of the same deck that
+writes the waveforms (tools/sim, commit bf4834c, same settings and figures) shows rb ringing with
+a period of 20 to 30 us at tt and ss_cold, and pstarve still creeping when the logic reset would be
+released. Times below are from the start of the run.
 
-| Corner | CM source, nA | Fixed sink, nA | Output stage, net nA | CM slew, mV/us | CM within 10 mV of its final value | vcm within 20 mV |
-|---|---|---|---|---|---|---|
-| tt | 55.1 | 13.8 | -9.0 | 3.2 | 73 us (final 0.435 V) | 33 us (final 0.490 V) |
-| ss_cold | 34.3 | 6.9 | +1.1 | 2.6 | about 90 us (0.402 V at 116.5 us, still rising) | 17 us |
-| ff_hot | 80.6 | 27.2 | -3.8 | 5.9 | 39 us (final 0.465 V) | 41 us (final 0.382 V) |
+| Level | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| rb over 28 to 30 us, against its final value, mV | -60.4 | +116.3 | -22.8 |
+| rb, end of its last period outside 10 mV of its final value, us | 46 | 48 | 30 |
+| rb, spread of the periods over 50 to 60 us, mV | 3.9 | 6.6 | 1.2 |
+| pstarve over 28 to 30 us, against its final value, mV | -14.3 | -26.4 | -8.3 |
+| output CM over 28 to 30 us, against its final value, mV | -6.2 | -3.3 | -13.3 |
 
-Currents are averages over 20 to 30 us on the outp side, and the output stage's net is its
-source switch current minus its sink switch current. The slew is taken over 20 to 30 us (tt), 32
-to 44 us (ss_cold) and 20 to 26 us (ff_hot). The times are counted from the start of the ramp. The
-ss_cold run stopped at 116.5 us with 'timestep too small', so its final CM is not known.
-
-vcm falls to 0.19 V (tt) and 0.08 V (ff_hot) during the ramp, before its starving sources are
-biased, and then creeps back. Its level is set by the balance of two starved sources, whose output
-resistance and the node's capacitance make the approach slow (a few mV/us at ff_hot).
-
-To start in time, the CM must reach vdd/2 within about 10 us of the bias. From 0.28 V at ss_cold
-that is 125 mV in 10 us, at least 12.5 mV/us into 8.5 pF or about 110 nA a side. Holding the outputs
-near the CM reference while the integrator reset is asserted would also do. No circuit was changed
-for this bench.
+At ff_hot rb holds from 29 us after the start of the ramp, but the output CM rises by another 13 mV
+after 28 us into the run while pstarve rises by 8 mV and nstarve stays put, so the CM holds only
+from 31 us. At ss_cold rb first reaches 0.5 V about 22 us into the run, and the OTA's period
+settles 29.2 us after the start of the ramp, close to the limit. The bias cell's own start-up bench
+gives 36.6, 42.6 and 28.7 us at tt, ss_cold and ff_hot (bias note, commit 1f30204). The fix
+belongs in the bias and is open. Without the bias, the latest parts are the OTA at ss_cold (29.2
+us) and the CM at ff_hot (31 us), which follows pstarve.
 
 ## Design failures met
 
@@ -191,9 +195,24 @@ at 188.6 us, so it is now set at tt and ff_hot. ss_cold frames run whole without
 1e-16 C, and 1100 to 1200 s at ss_cold (runs T and B), against a target of 360 s. The input
 stage of the OTA oscillates at about 1.8 MHz, and ngspice resolves every edge of it.
 
-**No start-up within 30 us.** The first runs of channel_startup at tt, ss_cold and ff_hot printed
-1000, because the output CM was still slewing at the end of the 44 us run. cmfb's CM source can lift
-the CM only by the tail current of its pairs (about 28 nA a side at ss_cold, 53 nA at ff_hot after
-the fixed sink), and the CM starts about 0.1 V below vdd/2 when the bias comes up. The fix is open.
-The CM correction must source about 110 nA a side at ss_cold, or the outputs must be held near the CM
-reference during the reset (see Start-up from a supply ramp).
+**No start-up within 30 us.** The first runs of channel_startup (commit f455476, 44 us runs) printed
+1000 at tt, ss_cold and ff_hot, for two reasons. The output CM sat near 0.3 V when the bias came up,
+because nothing set it during the ramp, and the NMOS-pair cmfb could lift it only by the tail
+current of its pairs above fiota's fixed sinks (about 28 nA a side at ss_cold), at 2.6 to 5.9 mV/us.
+In hand runs lengthened to 150 us it came within 10 mV of its final value at 73 us (tt) and 39 us
+(ff_hot), and was still rising at 116.5 us at ss_cold. vcm, then a self-biased inverter between
+starving copies, fell to 0.19 V (tt) and 0.08 V (ff_hot) during the ramp and crept back for tens
+of microseconds after the bias started. The replica-biased cmfb, which sources and sinks on the
+outputs, brought the CM to within 10 mV by 21 us (tt), and vcm is now a PMOS diode stack at vdd/2
+that holds by the end of the ramp (intcap note). The bias, which now rings after the ramp, is what
+remains late (see Start-up from a supply ramp).
+
+**Time-step stalls of the start-up bench.** With the default chgtol and gmin every corner stopped
+with 'timestep too small' before 15 us. With chgtol and gmin at 1e-15 and the step bounded at 50
+ns, ss_cold still stopped at 8.2 us, where the sampler latch in comp (s1 to s3) flips by itself
+while vdd passes about 0.58 V and steps of 20 ns were accepted in the middle of the flip. With the
+step bounded at 10 ns it ran past that point and stopped at 20.5 us instead, at a clock edge where
+the double-tail stage resolves two equal inputs before the bias is up. With chgtol at 1e-16 C every
+corner runs whole. With the default gmin and chgtol at 1e-15 the ss_cold run stopped at 40.5 us,
+and abstol at 1e-14 A brought the 8.2 us stall back, so both tight settings stay. The stall
+reports node vdd each time, which is only the first free node.
