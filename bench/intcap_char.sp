@@ -58,6 +58,12 @@ echo "leak_diff_pa = $&leakdiff"
 echo "ron_kohm = $&ronk"
 echo "ron_cint_us = $&roncint"
 
+* vcm under the leakage of the swept summing nodes
+let vcm_sweep_low = vecmin(v(xdut.vcm))
+let vcm_sweep_high = vecmax(v(xdut.vcm))
+echo "vcm_sweep_low_v = $&vcm_sweep_low"
+echo "vcm_sweep_high_v = $&vcm_sweep_high"
+
 * driver current over a 6 us reset and the 30 us after it
 * A failed meas keeps the old value of its vector, so each one starts at 1000.
 tran 10n 40u
