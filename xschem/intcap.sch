@@ -40,10 +40,10 @@ T {four small bypass
 gates in rarray} 1185 440 0 0 0.2 0.2 {}
 T {equal long diodes, each well on its
 source, so vcm sits at vdd/2} 1620 440 0 0 0.2 0.2 {}
-T {3 nA at tt, 0.2 nA at ss_cold and
-12 nA at ff_hot, far above the leakage} 1620 500 0 0 0.2 0.2 {}
-T {gate capacitance to vdd and to vss
-alike, so vcm follows a supply ramp} 1620 650 0 0 0.2 0.2 {}
+T {l=40u for 3 nA at tt (0.2 nA
+at ss_cold, 12.8 nA at ff_hot)} 1620 500 0 0 0.2 0.2 {}
+T {one operating point at any vdd,
+so no start-up circuit} 1620 650 0 0 0.2 0.2 {}
 T {not used inside the cell,
 kept in the port list} 1290 705 0 0 0.2 0.2 {}
 T {wire loads, with bypb and bypon

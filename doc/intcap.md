@@ -8,7 +8,7 @@ Each reset path is a T-switch, two transmission gates in series, one from sump t
 
 R_on is worst at ss_cold near 0.39 V, where neither device of a gate is far above threshold at 0.81 V of gate drive. Each switch device is 30 um wide (ng=10, l=0.13u), and the PMOS wells sit on the middle node to remove their body effect, which lowers the resistance of a gate at 0.45 V about four times at ss_cold. The NMOS bodies stay at vss.
 
-vcm is the midpoint of two long PMOS diodes in series from vdd to vss (w=0.15u, l=40u, the same devices as cmfb's reference). Each sits in its own well with the bulk on its source, so the two carry the same current at the same Vsg and vcm is vdd/2, the output CM target: 0.405 V at ss_cold, 0.450 V at tt and 0.495 V at ff_hot. The stack needs no bias and draws 3.0 nA at tt (0.21 nA at ss_cold, 12.8 nA at ff_hot). Its only load is the leakage of the hold gates, a few hundred pA at most at ff_hot, which moves vcm by about 0.3 mV there (a hand estimate from the diodes' transconductance). The two diodes load vcm with about the same gate capacitance towards vdd and towards vss, so vcm follows vdd/2 during a supply ramp instead of waiting for a current to charge it.
+vcm is the midpoint of two long PMOS diodes in series from vdd to vss (w=0.15u, l=40u, the same devices as cmfb's reference). Each sits in its own well with the bulk on its source, so the two carry the same current at the same Vsg and vcm is vdd/2, the output CM target: 0.405 V at ss_cold, 0.450 V at tt and 0.495 V at ff_hot. The stack needs no bias and draws 3.0 nA at tt (0.21 nA at ss_cold, 12.8 nA at ff_hot). Its only load is the leakage that the summing nodes and outputs send through the off gates into the middle nodes. With the summing nodes at the top of their range this lifts vcm by 1 mV at tt and 6.6 mV at ff_hot. A diode stack has a single operating point at any supply, so it needs no start-up circuit.
 
 nstarve and pstarve are no longer used inside the cell. They stay in the port list, so channel and the block benches wire intcap unchanged.
 
@@ -26,7 +26,7 @@ nstarve and pstarve are no longer used inside the cell. They stay in the port li
 
 ## Measured figures
 
-All figures are from the schematic with estimated wire loads, testbench intcap_char, in hand runs of `tools/sim bench/intcap_char.sp CORNER` at commit 0f4cae5. R_on is the resistance of the reset path with 2 mV across, swept in 10 mV steps over a node voltage of 0.34 to 0.64 V, and R_on times Cint uses the nominal 4 pF. The leakage is the current into each summing node with the reset off, the summing nodes 50 mV apart and the outputs at +-0.1 V, over the same common-mode sweep. The driver current is the vdd average over a 40 us window holding one 6 us reset pulse, and ireset_na is the supply current of a second cell held in reset, which is the vcm stack's current. vcm is read before the pulse and after the release at 10 us.
+All figures are from the schematic with estimated wire loads, testbench intcap_char, in hand runs of `tools/sim bench/intcap_char.sp CORNER` at commit df8c56e. R_on is the resistance of the reset path with 2 mV across, swept in 10 mV steps over a node voltage of 0.34 to 0.64 V, and R_on times Cint uses the nominal 4 pF. The leakage is the current into each summing node with the reset off, the summing nodes 50 mV apart and the outputs at +-0.1 V, over the same common-mode sweep. The driver current is the vdd average over a 40 us window holding one 6 us reset pulse, and ireset_na is the supply current of a second cell held in reset, which is the vcm stack's current. vcm is read over the leakage sweep, before the pulse and after the release at 10 us.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -36,6 +36,7 @@ All figures are from the schematic with estimated wire loads, testbench intcap_c
 | leak_diff_pa (differential part) | 3.7 | 0.39 | 52 |
 | idrv_na (drivers and vcm) | 9.5 | 5.3 | 22.8 |
 | ireset_na (vcm stack) | 3.04 | 0.21 | 12.8 |
+| vcm_sweep_low_v, vcm_sweep_high_v | 0.450, 0.451 | 0.405, 0.406 | 0.495, 0.502 |
 | vcm_v, before the pulse | 0.450 | 0.405 | 0.495 |
 | vcm_low_v, vcm_high_v, after the release | 0.292, 0.457 | 0.378, 0.416 | 0.307, 0.501 |
 | vcm_2us_v, vcm_5us_v, after the release | 0.378, 0.427 | 0.397, 0.398 | 0.452, 0.491 |
@@ -47,6 +48,18 @@ The same bench on the previous vcm generator (commit 57d1206, same tools/sim com
 When the reset is released, the gate charge of the wide switches pulls the middle nodes and vcm down to 0.29 V at tt and 0.31 V at ff_hot. The upper diode then conducts far above its idle current, so vcm is back within 23 mV of its level after 5 us at tt and within 5 mV at ff_hot. At ss_cold the injected charge is smaller and of both signs (-27 to +10 mV), and vcm is within 7 mV after 5 us. The outer gates stay off during this time, and the injected charge is common mode and the same at every release.
 
 vcm from a supply ramp is covered by the channel's start-up bench (see the channel note). With the logic in reset it holds within 20 mV of its final level from 9 us after the start of the ramp at tt and ff_hot, which is as the ramp ends, and from 13 us at ss_cold. Before the supply is up, the PMOS gates of the T-switches and holds are on and vcm sits near the summing nodes (about 0.41 V, from vref through Rin), so at ss_cold it ends the ramp 56 mV above vdd/2 and the 0.21 nA stack takes about 3 us to pull it within 20 mV.
+
+### Crossings
+
+Hand runs of intcap_char outside CI, on the schematic at commit df8c56e, with a copy of tools/sim that adds the crossings of the specification's ranges. The previous generator's figures come from the same copy on the netlist and bench of commit 57d1206.
+
+| Crossing | ron_kohm | leak_pa | leak_diff_pa | ireset_na | vcm_v | vcm_sweep_high_v | vcm_5us_v | previous: leak_pa, leak_diff_pa, vcm_v |
+|---|---|---|---|---|---|---|---|---|
+| ss, 0 C, 0.81 V, low R and C | 55.9 | 1.06 | 0.39 | 0.21 | 0.405 | 0.406 | 0.398 | 1.03, 0.31, 0.431 |
+| ff, 70 C, 0.81 V, high R and C | 0.86 | 1810 | 707 | 6.2 | 0.408 | 0.556 | 0.400 | 715, 440, 0.379 |
+| tt, 27 C, 0.81 V | 4.37 | 67 | 26 | 1.49 | 0.405 | 0.420 | 0.384 | 49, 19, 0.446 |
+
+The ff crossing at 0.81 V is where the summing-node gates leak most. Their outer PMOS is turned off by a gate at vdd, only 0.145 V above a summing node at 0.665 V, and its well on the middle node lies below its source, which forward-biases its body. The leakage grows two to three times for every 50 mV of summing-node common mode near the top of the sweep, and at the usual reset levels (summing nodes at 0.54 to 0.59 V) it is 0.3 to 0.9 nA. It lifts vcm from 0.405 V to 0.556 V at the top of the sweep. With the previous generator, whose output impedance was far higher, the middle node floated up to 0.632 V there, closer to the summing nodes, and leaked less (the bench of commit 57d1206 with vcm added to its sweep print, same crossing). Most of this current is common mode, which Rin supplies from col and vref. The differential part is what reaches the code, and it scales with the few millivolts between the summing nodes in operation. This crossing is open. Holding the summing-side middle node above vdd/2, or turning the outer PMOS off from a gate above vdd, which would need vddd in the cell, would remove most of it. Neither is done.
 
 ## Design failures met
 
