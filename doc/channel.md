@@ -135,6 +135,19 @@ gives 36.6, 42.6 and 28.7 us at tt, ss_cold and ff_hot (bias note, commit 1f3020
 belongs in the bias and is open. Without the bias, the latest parts are the OTA at ss_cold (29.2
 us) and the CM at ff_hot (31 us), which follows pstarve.
 
+Hand runs of the same deck at the crossings of the specification's ranges, outside CI (a copy of
+tools/sim that adds them, commit 2817d3a, schematic), all ran whole:
+
+| Crossing | settle_ota_us | settle_cm_us | settle_vcm_us | settle_comp_us | settle_bias_us | cm_v, final | CPU, s |
+|---|---|---|---|---|---|---|---|
+| ss, 0 C, 0.81 V, low R and C | 25.55 | 21 | 13 | 19.50 | 1000 | 0.4046 | 172 |
+| ff, 70 C, 0.81 V, high R and C | 24.62 | 1000 (3.3 mV drift) | 9 | 13.50 | 1000 | 0.3872 | 149 |
+| tt, 27 C, 0.81 V | 25.63 | 21 | 9 | 17.50 | 1000 | 0.4023 | 166 |
+
+The bias is late at every crossing too. At ff, 70 C and 0.81 V the output CM ends 18 mV below
+vdd/2 and still rises by 3.3 mV over the last 10 us, the crossing where cmfb's PMOS side is weakest
+(cmfb note).
+
 ## Design failures met
 
 **OTA inputs swapped.** The first channel run had integ_core's summing nodes on fiota's
