@@ -91,8 +91,8 @@ foreach part cm vcm rb
 
   * A level settles at the end of its last window outside the band around the final window. One
   * whose windows over the last 10 us spread over more than a quarter of its band gets 1000, since
-  * its final value is not known then. The spread, not the difference of two windows, so that a
-  * ringing level cannot pass by ending in phase.
+  * its final value is not known then. We take the spread rather than the difference of two
+  * windows, so that a ringing level cannot pass by ending in phase.
   let band = band_$part
   let final = window[windows-1]
   let last_bad = 0
