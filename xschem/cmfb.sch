@@ -4,503 +4,632 @@ K {}
 V {}
 S {}
 E {}
-T {cmfb: typed out by tools/spice2sch.py from design/cmfb.spice; edit that file} 0 -160 0 0 0.4 0.4 {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=outp sim_pinnumber=1}
-C {iopin.sym} -200 40 0 0 {name=p2 lab=outn sim_pinnumber=2}
-C {iopin.sym} -200 80 0 0 {name=p3 lab=cmc sim_pinnumber=3}
-C {iopin.sym} -200 120 0 0 {name=p4 lab=nstarve sim_pinnumber=4}
-C {iopin.sym} -200 160 0 0 {name=p5 lab=pstarve sim_pinnumber=5}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=vdd sim_pinnumber=6}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=vss sim_pinnumber=7}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mrefu
+P 4 5 0 -240 3440 -240 3440 2140 0 2140 0 -240 {}
+T {cmfb: replica-biased inverter CM sensing and push-pull correction} 40 -220 0 0 0.4 0.4 {}
+
+T {vdd/2 reference} 100 -110 0 0 0.3 0.3 {}
+T {nrail servo} 560 -110 0 0 0.3 0.3 {}
+T {NMOS halves of the replica and sense inverters} 1360 -110 0 0 0.3 0.3 {}
+T {sink path} 2240 -110 0 0 0.3 0.3 {}
+T {correction on the outputs} 2600 -110 0 0 0.3 0.3 {}
+T {The replica current is mirrored twice and compared with the target at nserv, which drives
+the rail device. A flipped follower would hold the replica drain at the rail device's Vgs,
+which at ff_hot is only 10 mV above nrail.} 560 -70 0 0 0.2 0.2 {}
+
+N 80 0 3000 0 {lab=vdd}
+N 80 900 3000 900 {lab=vss}
+C {iopin.sym} 80 0 0 1 {name=p6 lab=vdd sim_pinnumber=6}
+C {iopin.sym} 80 900 0 1 {name=p7 lab=vss sim_pinnumber=7}
+
+T {Each diode sits in its own well with bulk
+on source, so equal currents give ref = vdd/2
+at every corner. Long and narrow for 3 nA
+at tt (0.2 nA ss_cold, 12 nA ff_hot)} 200 225 0 0 0.2 0.2 {}
+T {matched to Mrefu} 250 555 0 0 0.2 0.2 {}
+
+N 160 0 160 300 {lab=vdd}
+N 160 330 160 300 {lab=vdd}
+N 160 360 160 530 {lab=ref}
+N 160 560 160 530 {lab=ref}
+N 160 590 160 900 {lab=vss}
+N 120 330 120 400 {lab=ref}
+N 120 400 160 400 {lab=ref}
+N 120 560 120 640 {lab=vss}
+N 120 640 160 640 {lab=vss}
+N 160 450 240 450 {lab=ref}
+C {lab_pin.sym} 240 450 0 1 {name=l1 lab=ref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 330 0 0 {name=Mrefu
 w=0.15u
 l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l_Mrefu_20_30 lab=ref}
-C {lab_pin.sym} -20 0 0 0 {name=l_Mrefu_-20_0 lab=ref}
-C {lab_pin.sym} 20 -30 0 0 {name=l_Mrefu_20_-30 lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l_Mrefu_20_0 lab=vdd}
-T {vdd/2 reference Each diode sits in its own well with bulk on source, so equal currents give equal Vsg and ref = vdd/2 at every corner. Long and narrow for 3 nA at tt (0.2 nA ss_cold, 12 nA ff_hot).} 40 -75 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=Mrefl
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 560 0 0 {name=Mrefl
 w=0.15u
 l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 440 30 0 0 {name=l_Mrefl_20_30 lab=vss}
-C {lab_pin.sym} 400 0 0 0 {name=l_Mrefl_-20_0 lab=vss}
-C {lab_pin.sym} 440 -30 0 0 {name=l_Mrefl_20_-30 lab=ref}
-C {lab_pin.sym} 440 0 0 0 {name=l_Mrefl_20_0 lab=ref}
-T {matched to XMrefu} 460 -75 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=Msenpn
-w=1u
-l=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 0 {name=l_Msenpn_20_-30 lab=ndrain}
-C {lab_pin.sym} 820 0 0 0 {name=l_Msenpn_-20_0 lab=outp}
-C {lab_pin.sym} 860 30 0 0 {name=l_Msenpn_20_30 lab=nrail}
-C {lab_pin.sym} 860 0 0 0 {name=l_Msenpn_20_0 lab=vss}
-T {sense inverter on outp 4.3 nA at its trip point, Vgs 0.20 V at ss_cold and 0.08 V at ff_hot, 2 um2 against offset} 880 -75 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=Msenpp
-w=2u
-l=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1280 30 0 0 {name=l_Msenpp_20_30 lab=pdrain}
-C {lab_pin.sym} 1240 0 0 0 {name=l_Msenpp_-20_0 lab=outp}
-C {lab_pin.sym} 1280 -30 0 0 {name=l_Msenpp_20_-30 lab=prail}
-C {lab_pin.sym} 1280 0 0 0 {name=l_Msenpp_20_0 lab=prail}
-T {Vsg 0.29 V at ss_cold, which leaves 0.115 V for the prail devices, 2 um2 against offset} 1300 -75 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=Msennn
-w=1u
-l=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 0 {name=l_Msennn_20_-30 lab=ndrain}
-C {lab_pin.sym} 1660 0 0 0 {name=l_Msennn_-20_0 lab=outn}
-C {lab_pin.sym} 1700 30 0 0 {name=l_Msennn_20_30 lab=nrail}
-C {lab_pin.sym} 1700 0 0 0 {name=l_Msennn_20_0 lab=vss}
-T {sense inverter on outn matched to XMsenpn} 1720 -75 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 0 0 0 {name=Msennp
-w=2u
-l=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 30 0 0 {name=l_Msennp_20_30 lab=pdrain}
-C {lab_pin.sym} 2080 0 0 0 {name=l_Msennp_-20_0 lab=outn}
-C {lab_pin.sym} 2120 -30 0 0 {name=l_Msennp_20_-30 lab=prail}
-C {lab_pin.sym} 2120 0 0 0 {name=l_Msennp_20_0 lab=prail}
-T {matched to XMsenpp} 2140 -75 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=Mrepn
-w=1u
-l=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 20 230 0 0 {name=l_Mrepn_20_-30 lab=nrep}
-C {lab_pin.sym} -20 260 0 0 {name=l_Mrepn_-20_0 lab=ref}
-C {lab_pin.sym} 20 290 0 0 {name=l_Mrepn_20_30 lab=nrail}
-C {lab_pin.sym} 20 260 0 0 {name=l_Mrepn_20_0 lab=vss}
-T {replica inverter, input on ref matched to XMsenpn, drain on a diode like the sense halves} 40 185 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=Mrepp
-w=2u
-l=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 440 290 0 0 {name=l_Mrepp_20_30 lab=prep}
-C {lab_pin.sym} 400 260 0 0 {name=l_Mrepp_-20_0 lab=ref}
-C {lab_pin.sym} 440 230 0 0 {name=l_Mrepp_20_-30 lab=prail}
-C {lab_pin.sym} 440 260 0 0 {name=l_Mrepp_20_0 lab=prail}
-T {matched to XMsenpp, drain on a diode like the sense halves} 460 185 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 260 0 0 {name=Mnrepd
+
+T {two units, 1:1} 640 200 0 0 0.2 0.2 {}
+T {unit NMOS diode} 700 770 0 0 0.2 0.2 {}
+T {target, 4.5 nA at tt (3.4 nA ss_cold,
+6.5 nA ff_hot) from pstarve} 940 140 0 0 0.2 0.2 {}
+T {1:1} 935 760 0 0 0.2 0.2 {}
+T {73 fF puts the servo's dominant
+pole below its mirror poles} 990 825 0 0 0.2 0.2 {}
+
+N 620 0 620 120 {lab=vdd}
+N 620 150 620 120 {lab=vdd}
+N 620 180 620 750 {lab=nmid}
+N 620 810 620 900 {lab=vss}
+N 620 780 620 810 {lab=vss}
+N 580 780 580 700 {lab=nmid}
+N 580 700 620 700 {lab=nmid}
+N 620 700 820 700 {lab=nmid}
+N 820 700 820 780 {lab=nmid}
+N 580 150 580 230 {lab=nrep}
+N 580 230 1400 230 {lab=nrep}
+C {lab_wire.sym} 720 700 0 0 {name=l2 lab=nmid}
+C {lab_wire.sym} 1100 230 0 0 {name=l3 lab=nrep}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=Mnrepc
 w=1u
 l=2u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 860 290 0 0 {name=l_Mnrepd_20_30 lab=nrep}
-C {lab_pin.sym} 820 260 0 0 {name=l_Mnrepd_-20_0 lab=nrep}
-C {lab_pin.sym} 860 230 0 0 {name=l_Mnrepd_20_-30 lab=vdd}
-C {lab_pin.sym} 860 260 0 0 {name=l_Mnrepd_20_0 lab=vdd}
-T {nrail servo The replica current is mirrored twice and compared with the target at nserv, which drives the rail device. A plain flipped follower would hold the replica's drain at the rail device's Vgs, which at ff_hot is only 10 mV above nrail. two PMOS units, same as the pstarve reference} 880 185 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 260 0 0 {name=Mnrepc
-w=1u
-l=2u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1280 290 0 0 {name=l_Mnrepc_20_30 lab=nmid}
-C {lab_pin.sym} 1240 260 0 0 {name=l_Mnrepc_-20_0 lab=nrep}
-C {lab_pin.sym} 1280 230 0 0 {name=l_Mnrepc_20_-30 lab=vdd}
-C {lab_pin.sym} 1280 260 0 0 {name=l_Mnrepc_20_0 lab=vdd}
-T {two units, 1:1} 1300 185 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=Mnmidd
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 780 0 0 {name=Mnmidd
 w=0.5u
 l=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 230 0 0 {name=l_Mnmidd_20_-30 lab=nmid}
-C {lab_pin.sym} 1660 260 0 0 {name=l_Mnmidd_-20_0 lab=nmid}
-C {lab_pin.sym} 1700 290 0 0 {name=l_Mnmidd_20_30 lab=vss}
-C {lab_pin.sym} 1700 260 0 0 {name=l_Mnmidd_20_0 lab=vss}
-T {unit NMOS diode} 1720 185 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 260 0 0 {name=Mnmidc
-w=0.5u
-l=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 230 0 0 {name=l_Mnmidc_20_-30 lab=nserv}
-C {lab_pin.sym} 2080 260 0 0 {name=l_Mnmidc_-20_0 lab=nmid}
-C {lab_pin.sym} 2120 290 0 0 {name=l_Mnmidc_20_30 lab=vss}
-C {lab_pin.sym} 2120 260 0 0 {name=l_Mnmidc_20_0 lab=vss}
-T {1:1} 2140 185 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=Mntgt
+
+N 860 0 860 120 {lab=vdd}
+N 860 150 860 120 {lab=vdd}
+N 860 180 860 750 {lab=nserv}
+N 860 810 860 900 {lab=vss}
+N 860 780 860 810 {lab=vss}
+N 800 150 820 150 {lab=pstarve}
+C {ipin.sym} 800 150 0 0 {name=p5 lab=pstarve sim_pinnumber=5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 150 0 0 {name=Mntgt
 w=0.5u
 l=10u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 550 0 0 {name=l_Mntgt_20_30 lab=nserv}
-C {lab_pin.sym} -20 520 0 0 {name=l_Mntgt_-20_0 lab=pstarve}
-C {lab_pin.sym} 20 490 0 0 {name=l_Mntgt_20_-30 lab=vdd}
-C {lab_pin.sym} 20 520 0 0 {name=l_Mntgt_20_0 lab=vdd}
-T {target, 4.5 nA at tt (3.4 nA ss_cold, 6.5 nA ff_hot) from pstarve} 40 445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 520 0 0 {name=Mnrail
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=Mnmidc
+w=0.5u
+l=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+
+N 860 640 1160 640 {lab=nserv}
+N 980 640 980 670 {lab=nserv}
+N 980 730 980 900 {lab=vss}
+C {lab_wire.sym} 1080 640 0 0 {name=l4 lab=nserv}
+C {sg13g2_pr/cap_cmim.sym} 980 700 0 0 {name=Cnserv text_size_5=0
+model=cap_cmim
+w=7u
+l=7u
+m=1
+spiceprefix=X}
+
+T {13 nA at balance (9.8 nA ss_cold,
+17 nA ff_hot), nrail 0.20 V at ss_cold} 1280 625 0 0 0.2 0.2 {}
+T {five nstarve units cap the rail at 100 nA,
+so a large differential output cannot
+draw microamps} 1280 765 0 0 0.2 0.2 {}
+
+N 1200 540 1200 610 {lab=nrail}
+N 1200 670 1200 750 {lab=ncap}
+N 1200 810 1200 900 {lab=vss}
+N 1200 780 1200 810 {lab=vss}
+N 1140 780 1160 780 {lab=nstarve}
+C {lab_pin.sym} 1200 710 0 1 {name=l5 lab=ncap}
+C {ipin.sym} 1140 780 0 0 {name=p4 lab=nstarve sim_pinnumber=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 640 0 0 {name=Mnrail
 w=0.5u
 l=1u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 440 490 0 0 {name=l_Mnrail_20_-30 lab=nrail}
-C {lab_pin.sym} 400 520 0 0 {name=l_Mnrail_-20_0 lab=nserv}
-C {lab_pin.sym} 440 550 0 0 {name=l_Mnrail_20_30 lab=ncap}
-C {lab_pin.sym} 440 520 0 0 {name=l_Mnrail_20_0 lab=vss}
-T {13 nA at balance (9.8 nA ss_cold, 17 nA ff_hot), nrail 0.20 V at ss_cold} 460 445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 520 0 0 {name=Mncap
+C {lab_pin.sym} 1200 640 0 1 {name=l6 lab=vss text_size_0=0.15}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 780 0 0 {name=Mncap
 w=2.5u
 l=5u
 ng=5
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 860 490 0 0 {name=l_Mncap_20_-30 lab=ncap}
-C {lab_pin.sym} 820 520 0 0 {name=l_Mncap_-20_0 lab=nstarve}
-C {lab_pin.sym} 860 550 0 0 {name=l_Mncap_20_30 lab=vss}
-C {lab_pin.sym} 860 520 0 0 {name=l_Mncap_20_0 lab=vss}
-T {five nstarve units cap the rail at 100 nA, so a large differential output cannot draw microamps} 880 445 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 520 0 0 {name=Cnserv
+
+N 1200 540 2000 540 {lab=nrail}
+C {lab_wire.sym} 1320 540 0 0 {name=l7 lab=nrail}
+
+T {two PMOS units, as
+the pstarve reference} 1520 135 0 0 0.18 0.18 {}
+T {matched to Msenpn, drain
+on a diode like the sense halves} 1460 495 0 0 0.18 0.18 {}
+
+N 1440 0 1440 120 {lab=vdd}
+N 1440 150 1440 120 {lab=vdd}
+N 1440 180 1440 420 {lab=nrep}
+N 1440 480 1440 540 {lab=nrail}
+N 1400 150 1400 230 {lab=nrep}
+N 1400 230 1440 230 {lab=nrep}
+N 1360 450 1400 450 {lab=ref}
+C {lab_pin.sym} 1360 450 0 0 {name=l8 lab=ref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 150 0 0 {name=Mnrepd
+w=1u
+l=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 450 0 0 {name=Mrepn
+w=1u
+l=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1440 450 0 1 {name=l9 lab=vss text_size_0=0.15}
+
+T {takes 1.5 replica currents
+off the 2 of both NMOS
+halves, so a quarter of the
+sense current is mirrored
+at balance and every
+change passes in full} 1810 115 0 0 0.18 0.18 {}
+T {4.3 nA at its trip point, Vgs 0.20 V
+at ss_cold and 0.08 V at ff_hot,
+2 um2 against offset} 1720 580 0 0 0.2 0.2 {}
+
+N 1440 230 1660 230 {lab=nrep}
+N 1660 230 1660 150 {lab=nrep}
+N 1700 0 1700 120 {lab=vdd}
+N 1700 150 1700 120 {lab=vdd}
+N 1700 180 1700 420 {lab=ndrain}
+N 1700 480 1700 540 {lab=nrail}
+N 1620 450 1660 450 {lab=outp}
+C {lab_pin.sym} 1620 450 0 0 {name=l10 lab=outp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 150 0 0 {name=Mnsub
+w=1.5u
+l=2u
+ng=3
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 450 0 0 {name=Msenpn
+w=1u
+l=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1700 450 0 1 {name=l11 lab=vss text_size_0=0.15}
+
+T {unit diode, 2.2 nA
+at balance} 2080 140 0 0 0.2 0.2 {}
+T {matched to Msenpn} 2020 580 0 0 0.2 0.2 {}
+
+N 2000 0 2000 120 {lab=vdd}
+N 2000 150 2000 120 {lab=vdd}
+N 2000 180 2000 420 {lab=ndrain}
+N 2000 480 2000 540 {lab=nrail}
+N 1700 300 2000 300 {lab=ndrain}
+N 1960 150 1960 260 {lab=ndrain}
+N 1960 260 2000 260 {lab=ndrain}
+N 1920 450 1960 450 {lab=outn}
+C {lab_wire.sym} 1850 300 0 0 {name=l12 lab=ndrain}
+C {lab_pin.sym} 1920 450 0 0 {name=l13 lab=outn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 150 0 0 {name=Mndrd
+w=0.5u
+l=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 450 0 0 {name=Msennn
+w=1u
+l=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 2000 450 0 1 {name=l14 lab=vss text_size_0=0.15}
+
+T {1:2 into the cmn diode} 2380 140 0 0 0.2 0.2 {}
+T {unit diode of the sinks} 2380 770 0 0 0.2 0.2 {}
+
+N 2000 260 2260 260 {lab=ndrain}
+N 2260 260 2260 150 {lab=ndrain}
+N 2300 0 2300 120 {lab=vdd}
+N 2300 150 2300 120 {lab=vdd}
+N 2300 180 2300 750 {lab=cmn}
+N 2300 810 2300 900 {lab=vss}
+N 2300 780 2300 810 {lab=vss}
+N 2260 780 2260 700 {lab=cmn}
+N 2260 700 2300 700 {lab=cmn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 150 0 0 {name=Mndrc
+w=1u
+l=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 780 0 0 {name=Mcmnd
+w=0.5u
+l=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+
+N 2300 700 2640 700 {lab=cmn}
+N 2640 700 2640 780 {lab=cmn}
+C {lab_wire.sym} 2450 700 0 0 {name=l15 lab=cmn}
+
+T {1:2 from the cmc diode,
+12 nA a side at balance,
+matched pair} 3110 135 0 0 0.2 0.2 {}
+T {1:2 from the cmn diode,
+11 nA a side at balance,
+matched pair} 3110 765 0 0 0.2 0.2 {}
+
+N 2680 0 2680 120 {lab=vdd}
+N 2680 150 2680 120 {lab=vdd}
+N 2680 180 2680 750 {lab=outp}
+N 2680 810 2680 900 {lab=vss}
+N 2680 780 2680 810 {lab=vss}
+N 2580 80 2640 80 {lab=cmc}
+N 2640 80 2640 150 {lab=cmc}
+N 2640 80 2900 80 {lab=cmc}
+N 2900 80 2900 150 {lab=cmc}
+N 2640 780 2640 850 {lab=cmn}
+N 2640 850 2900 850 {lab=cmn}
+N 2900 850 2900 780 {lab=cmn}
+N 2680 465 2760 465 {lab=outp}
+C {lab_pin.sym} 2580 80 0 0 {name=l16 lab=cmc}
+C {iopin.sym} 2760 465 0 0 {name=p1 lab=outp sim_pinnumber=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2660 150 0 0 {name=Msrcp
+w=1u
+l=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2660 780 0 0 {name=Msnkp
+w=1u
+l=2u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+
+N 2940 0 2940 120 {lab=vdd}
+N 2940 150 2940 120 {lab=vdd}
+N 2940 180 2940 750 {lab=outn}
+N 2940 810 2940 900 {lab=vss}
+N 2940 780 2940 810 {lab=vss}
+N 2940 465 3020 465 {lab=outn}
+C {iopin.sym} 3020 465 0 0 {name=p2 lab=outn sim_pinnumber=2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2920 150 0 0 {name=Msrcn
+w=1u
+l=2u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2920 780 0 0 {name=Msnkn
+w=1u
+l=2u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+
+T {prail servo} 560 1040 0 0 0.3 0.3 {}
+T {PMOS halves of the replica and sense inverters} 1360 1040 0 0 0.3 0.3 {}
+T {source path} 2240 1040 0 0 0.3 0.3 {}
+
+N 80 1150 2400 1150 {lab=vdd}
+N 80 2050 3380 2050 {lab=vss}
+C {lab_pin.sym} 80 1150 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 80 2050 0 0 {name=l18 lab=vss}
+
+T {unit PMOS diode} 700 1290 0 0 0.2 0.2 {}
+T {1:1} 940 1290 0 0 0.2 0.2 {}
+T {two units, 1:1} 640 1960 0 0 0.2 0.2 {}
+T {copy of the nrail replica current, so both
+replica halves carry the same current and
+the trip point does not move with a
+mismatch of two separate targets} 1080 1880 0 0 0.2 0.2 {}
+T {same as Cnserv} 1075 1545 0 0 0.2 0.2 {}
+
+N 620 1150 620 1270 {lab=vdd}
+N 620 1300 620 1270 {lab=vdd}
+N 620 1330 620 1870 {lab=pmid}
+N 620 1930 620 2050 {lab=vss}
+N 620 1900 620 1930 {lab=vss}
+N 580 1300 580 1380 {lab=pmid}
+N 580 1380 620 1380 {lab=pmid}
+N 620 1380 820 1380 {lab=pmid}
+N 820 1380 820 1300 {lab=pmid}
+N 580 1900 580 1820 {lab=prep}
+N 580 1820 1400 1820 {lab=prep}
+C {lab_wire.sym} 720 1380 0 0 {name=l19 lab=pmid}
+C {lab_wire.sym} 1250 1820 0 0 {name=l20 lab=prep}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1300 0 0 {name=Mpmidd
+w=0.5u
+l=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1900 0 0 {name=Mprepc
+w=1u
+l=2u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+
+N 860 1150 860 1270 {lab=vdd}
+N 860 1300 860 1270 {lab=vdd}
+N 860 1330 860 1870 {lab=pserv}
+N 860 1930 860 2050 {lab=vss}
+N 860 1900 860 1930 {lab=vss}
+N 780 1900 820 1900 {lab=nmid}
+C {lab_pin.sym} 780 1900 0 0 {name=l21 lab=nmid}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1300 0 0 {name=Mpmidc
+w=0.5u
+l=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1900 0 0 {name=Mptgt
+w=0.5u
+l=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+
+N 860 1440 1160 1440 {lab=pserv}
+N 1060 1440 1060 1470 {lab=pserv}
+N 1060 1530 1060 2050 {lab=vss}
+C {lab_wire.sym} 960 1440 0 0 {name=l22 lab=pserv}
+C {sg13g2_pr/cap_cmim.sym} 1060 1500 0 0 {name=Cpserv text_size_5=0
+model=cap_cmim
 w=7u
 l=7u
 m=1
-model=cap_cmim
 spiceprefix=X}
-C {lab_pin.sym} 1260 490 0 0 {name=l_Cnserv_0_-30 lab=nserv}
-C {lab_pin.sym} 1260 550 0 0 {name=l_Cnserv_0_30 lab=vss}
-T {73 fF puts the servo's dominant pole below its mirror poles} 1300 445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=Mprepd
-w=1u
-l=2u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1700 490 0 0 {name=l_Mprepd_20_-30 lab=prep}
-C {lab_pin.sym} 1660 520 0 0 {name=l_Mprepd_-20_0 lab=prep}
-C {lab_pin.sym} 1700 550 0 0 {name=l_Mprepd_20_30 lab=vss}
-C {lab_pin.sym} 1700 520 0 0 {name=l_Mprepd_20_0 lab=vss}
-T {prail servo two NMOS units} 1720 445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 520 0 0 {name=Mprepc
-w=1u
-l=2u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 490 0 0 {name=l_Mprepc_20_-30 lab=pmid}
-C {lab_pin.sym} 2080 520 0 0 {name=l_Mprepc_-20_0 lab=prep}
-C {lab_pin.sym} 2120 550 0 0 {name=l_Mprepc_20_30 lab=vss}
-C {lab_pin.sym} 2120 520 0 0 {name=l_Mprepc_20_0 lab=vss}
-T {two units, 1:1} 2140 445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=Mpmidd
-w=0.5u
-l=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 20 810 0 0 {name=l_Mpmidd_20_30 lab=pmid}
-C {lab_pin.sym} -20 780 0 0 {name=l_Mpmidd_-20_0 lab=pmid}
-C {lab_pin.sym} 20 750 0 0 {name=l_Mpmidd_20_-30 lab=vdd}
-C {lab_pin.sym} 20 780 0 0 {name=l_Mpmidd_20_0 lab=vdd}
-T {unit PMOS diode} 40 705 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 780 0 0 {name=Mpmidc
-w=0.5u
-l=2u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 440 810 0 0 {name=l_Mpmidc_20_30 lab=pserv}
-C {lab_pin.sym} 400 780 0 0 {name=l_Mpmidc_-20_0 lab=pmid}
-C {lab_pin.sym} 440 750 0 0 {name=l_Mpmidc_20_-30 lab=vdd}
-C {lab_pin.sym} 440 780 0 0 {name=l_Mpmidc_20_0 lab=vdd}
-T {1:1} 460 705 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=Mptgt
-w=0.5u
-l=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 860 750 0 0 {name=l_Mptgt_20_-30 lab=pserv}
-C {lab_pin.sym} 820 780 0 0 {name=l_Mptgt_-20_0 lab=nmid}
-C {lab_pin.sym} 860 810 0 0 {name=l_Mptgt_20_30 lab=vss}
-C {lab_pin.sym} 860 780 0 0 {name=l_Mptgt_20_0 lab=vss}
-T {The target is a copy of the nrail replica current, so both replica halves carry the same current and the trip point does not move with a mismatch of two separate targets.} 880 705 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 780 0 0 {name=Mprail
-w=1u
-l=1u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1280 810 0 0 {name=l_Mprail_20_30 lab=prail}
-C {lab_pin.sym} 1240 780 0 0 {name=l_Mprail_-20_0 lab=pserv}
-C {lab_pin.sym} 1280 750 0 0 {name=l_Mprail_20_-30 lab=pcap}
-C {lab_pin.sym} 1280 780 0 0 {name=l_Mprail_20_0 lab=vdd}
-T {13 nA at balance, with 0.115 V across it and XMpcap at ss_cold} 1300 705 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=Mpcap
+
+T {five pstarve units cap the rail at 100 nA} 1280 1290 0 0 0.2 0.2 {}
+T {13 nA at balance, with 0.115 V across
+it and Mpcap at ss_cold} 1280 1425 0 0 0.2 0.2 {}
+
+N 1200 1150 1200 1270 {lab=vdd}
+N 1200 1300 1200 1270 {lab=vdd}
+N 1200 1330 1200 1410 {lab=pcap}
+N 1200 1470 1200 1510 {lab=prail}
+N 1120 1300 1160 1300 {lab=pstarve}
+C {lab_pin.sym} 1120 1300 0 0 {name=l23 lab=pstarve}
+C {lab_pin.sym} 1200 1370 0 1 {name=l24 lab=pcap}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 1300 0 0 {name=Mpcap
 w=2.5u
 l=2u
 ng=5
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 810 0 0 {name=l_Mpcap_20_30 lab=pcap}
-C {lab_pin.sym} 1660 780 0 0 {name=l_Mpcap_-20_0 lab=pstarve}
-C {lab_pin.sym} 1700 750 0 0 {name=l_Mpcap_20_-30 lab=vdd}
-C {lab_pin.sym} 1700 780 0 0 {name=l_Mpcap_20_0 lab=vdd}
-T {five pstarve units cap the rail at 100 nA} 1720 705 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=Cpserv
-w=7u
-l=7u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 1440 0 0 {name=Mprail
+w=1u
+l=1u
+ng=1
 m=1
-model=cap_cmim
+model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2100 750 0 0 {name=l_Cpserv_0_-30 lab=pserv}
-C {lab_pin.sym} 2100 810 0 0 {name=l_Cpserv_0_30 lab=vss}
-T {same as XCnserv} 2140 705 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=Mnsub
+C {lab_pin.sym} 1200 1440 0 1 {name=l25 lab=vdd text_size_0=0.15}
+
+N 1200 1510 2000 1510 {lab=prail}
+C {lab_wire.sym} 1320 1510 0 0 {name=l26 lab=prail}
+
+T {matched to Msenpp, drain
+on a diode like the sense halves} 1460 1660 0 0 0.18 0.18 {}
+T {two NMOS units} 1520 1890 0 0 0.2 0.2 {}
+
+N 1440 1510 1440 1570 {lab=prail}
+N 1440 1600 1440 1570 {lab=prail}
+N 1440 1630 1440 1870 {lab=prep}
+N 1440 1930 1440 2050 {lab=vss}
+N 1440 1900 1440 1930 {lab=vss}
+N 1400 1900 1400 1820 {lab=prep}
+N 1400 1820 1440 1820 {lab=prep}
+N 1360 1600 1400 1600 {lab=ref}
+C {lab_pin.sym} 1360 1600 0 0 {name=l27 lab=ref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 1600 0 0 {name=Mrepp
+w=2u
+l=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 1900 0 0 {name=Mprepd
+w=1u
+l=2u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+
+T {Vsg 0.29 V at ss_cold, which leaves
+0.115 V for the prail devices,
+2 um2 against offset} 1720 1650 0 0 0.2 0.2 {}
+T {mirror image of Mnsub} 1780 1890 0 0 0.2 0.2 {}
+
+N 1440 1820 1660 1820 {lab=prep}
+N 1660 1820 1660 1900 {lab=prep}
+N 1700 1510 1700 1570 {lab=prail}
+N 1700 1600 1700 1570 {lab=prail}
+N 1700 1630 1700 1870 {lab=pdrain}
+N 1700 1930 1700 2050 {lab=vss}
+N 1700 1900 1700 1930 {lab=vss}
+N 1620 1600 1660 1600 {lab=outp}
+C {lab_pin.sym} 1620 1600 0 0 {name=l28 lab=outp}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1600 0 0 {name=Msenpp
+w=2u
+l=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1900 0 0 {name=Mpsub
 w=1.5u
 l=2u
 ng=3
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 0 {name=l_Mnsub_20_30 lab=ndrain}
-C {lab_pin.sym} -20 1040 0 0 {name=l_Mnsub_-20_0 lab=nrep}
-C {lab_pin.sym} 20 1010 0 0 {name=l_Mnsub_20_-30 lab=vdd}
-C {lab_pin.sym} 20 1040 0 0 {name=l_Mnsub_20_0 lab=vdd}
-T {sink path Takes 1.5 replica currents off the 2 of the NMOS halves, so only a quarter of the sense current is mirrored at balance while every change passes in full.} 40 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=Mndrd
-w=0.5u
-l=2u
+
+T {matched to Msenpp} 2020 1660 0 0 0.2 0.2 {}
+T {unit diode, 2.2 nA
+at balance} 2080 1890 0 0 0.2 0.2 {}
+
+N 2000 1510 2000 1570 {lab=prail}
+N 2000 1600 2000 1570 {lab=prail}
+N 2000 1630 2000 1870 {lab=pdrain}
+N 2000 1930 2000 2050 {lab=vss}
+N 2000 1900 2000 1930 {lab=vss}
+N 1700 1750 2000 1750 {lab=pdrain}
+N 1960 1900 1960 1790 {lab=pdrain}
+N 1960 1790 2000 1790 {lab=pdrain}
+N 1920 1600 1960 1600 {lab=outn}
+C {lab_wire.sym} 1850 1750 0 0 {name=l29 lab=pdrain}
+C {lab_pin.sym} 1920 1600 0 0 {name=l30 lab=outn}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 1600 0 0 {name=Msennp
+w=2u
+l=1u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 440 1070 0 0 {name=l_Mndrd_20_30 lab=ndrain}
-C {lab_pin.sym} 400 1040 0 0 {name=l_Mndrd_-20_0 lab=ndrain}
-C {lab_pin.sym} 440 1010 0 0 {name=l_Mndrd_20_-30 lab=vdd}
-C {lab_pin.sym} 440 1040 0 0 {name=l_Mndrd_20_0 lab=vdd}
-T {unit diode, 2.2 nA at balance} 460 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1040 0 0 {name=Mndrc
-w=1u
-l=2u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 860 1070 0 0 {name=l_Mndrc_20_30 lab=cmn}
-C {lab_pin.sym} 820 1040 0 0 {name=l_Mndrc_-20_0 lab=ndrain}
-C {lab_pin.sym} 860 1010 0 0 {name=l_Mndrc_20_-30 lab=vdd}
-C {lab_pin.sym} 860 1040 0 0 {name=l_Mndrc_20_0 lab=vdd}
-T {1:2} 880 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1040 0 0 {name=Mcmnd
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 1900 0 0 {name=Mpdrd
 w=0.5u
 l=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1280 1010 0 0 {name=l_Mcmnd_20_-30 lab=cmn}
-C {lab_pin.sym} 1240 1040 0 0 {name=l_Mcmnd_-20_0 lab=cmn}
-C {lab_pin.sym} 1280 1070 0 0 {name=l_Mcmnd_20_30 lab=vss}
-C {lab_pin.sym} 1280 1040 0 0 {name=l_Mcmnd_20_0 lab=vss}
-T {unit diode of the sinks} 1300 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1040 0 0 {name=Mpsub
-w=1.5u
-l=2u
-ng=3
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1700 1010 0 0 {name=l_Mpsub_20_-30 lab=pdrain}
-C {lab_pin.sym} 1660 1040 0 0 {name=l_Mpsub_-20_0 lab=prep}
-C {lab_pin.sym} 1700 1070 0 0 {name=l_Mpsub_20_30 lab=vss}
-C {lab_pin.sym} 1700 1040 0 0 {name=l_Mpsub_20_0 lab=vss}
-T {source path mirror image of XMnsub} 1720 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1040 0 0 {name=Mpdrd
-w=0.5u
-l=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 1010 0 0 {name=l_Mpdrd_20_-30 lab=pdrain}
-C {lab_pin.sym} 2080 1040 0 0 {name=l_Mpdrd_-20_0 lab=pdrain}
-C {lab_pin.sym} 2120 1070 0 0 {name=l_Mpdrd_20_30 lab=vss}
-C {lab_pin.sym} 2120 1040 0 0 {name=l_Mpdrd_20_0 lab=vss}
-T {unit diode, 2.2 nA at balance} 2140 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=Mpdrc
-w=1u
-l=2u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 0 {name=l_Mpdrc_20_-30 lab=cmc}
-C {lab_pin.sym} -20 1300 0 0 {name=l_Mpdrc_-20_0 lab=pdrain}
-C {lab_pin.sym} 20 1330 0 0 {name=l_Mpdrc_20_30 lab=vss}
-C {lab_pin.sym} 20 1300 0 0 {name=l_Mpdrc_20_0 lab=vss}
-T {1:2} 40 1225 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1300 0 0 {name=Mcmcd
+
+T {unit diode of the sources} 2380 1290 0 0 0.2 0.2 {}
+T {1:2 into the cmc diode} 2380 1890 0 0 0.2 0.2 {}
+
+N 2000 1790 2260 1790 {lab=pdrain}
+N 2260 1790 2260 1900 {lab=pdrain}
+N 2300 1150 2300 1270 {lab=vdd}
+N 2300 1300 2300 1270 {lab=vdd}
+N 2300 1330 2300 1870 {lab=cmc}
+N 2300 1930 2300 2050 {lab=vss}
+N 2300 1900 2300 1930 {lab=vss}
+N 2260 1300 2260 1380 {lab=cmc}
+N 2260 1380 2300 1380 {lab=cmc}
+N 2300 1600 2400 1600 {lab=cmc}
+C {opin.sym} 2400 1600 0 0 {name=p3 lab=cmc sim_pinnumber=3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2280 1300 0 0 {name=Mcmcd
 w=0.5u
 l=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 440 1330 0 0 {name=l_Mcmcd_20_30 lab=cmc}
-C {lab_pin.sym} 400 1300 0 0 {name=l_Mcmcd_-20_0 lab=cmc}
-C {lab_pin.sym} 440 1270 0 0 {name=l_Mcmcd_20_-30 lab=vdd}
-C {lab_pin.sym} 440 1300 0 0 {name=l_Mcmcd_20_0 lab=vdd}
-T {unit diode of the sources} 460 1225 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1300 0 0 {name=Msrcp
-w=1u
-l=2u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 860 1330 0 0 {name=l_Msrcp_20_30 lab=outp}
-C {lab_pin.sym} 820 1300 0 0 {name=l_Msrcp_-20_0 lab=cmc}
-C {lab_pin.sym} 860 1270 0 0 {name=l_Msrcp_20_-30 lab=vdd}
-C {lab_pin.sym} 860 1300 0 0 {name=l_Msrcp_20_0 lab=vdd}
-T {correction on the outputs 1:2 from the cmc diode, 12 nA at balance} 880 1225 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1300 0 0 {name=Msrcn
-w=1u
-l=2u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 1280 1330 0 0 {name=l_Msrcn_20_30 lab=outn}
-C {lab_pin.sym} 1240 1300 0 0 {name=l_Msrcn_-20_0 lab=cmc}
-C {lab_pin.sym} 1280 1270 0 0 {name=l_Msrcn_20_-30 lab=vdd}
-C {lab_pin.sym} 1280 1300 0 0 {name=l_Msrcn_20_0 lab=vdd}
-T {matched to XMsrcp} 1300 1225 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1300 0 0 {name=Msnkp
+C {sg13g2_pr/sg13_lv_nmos.sym} 2280 1900 0 0 {name=Mpdrc
 w=1u
 l=2u
 ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 1270 0 0 {name=l_Msnkp_20_-30 lab=outp}
-C {lab_pin.sym} 1660 1300 0 0 {name=l_Msnkp_-20_0 lab=cmn}
-C {lab_pin.sym} 1700 1330 0 0 {name=l_Msnkp_20_30 lab=vss}
-C {lab_pin.sym} 1700 1300 0 0 {name=l_Msnkp_20_0 lab=vss}
-T {1:2 from the cmn diode, 11 nA at balance} 1720 1225 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1300 0 0 {name=Msnkn
-w=1u
-l=2u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 1270 0 0 {name=l_Msnkn_20_-30 lab=outn}
-C {lab_pin.sym} 2080 1300 0 0 {name=l_Msnkn_-20_0 lab=cmn}
-C {lab_pin.sym} 2120 1330 0 0 {name=l_Msnkn_20_30 lab=vss}
-C {lab_pin.sym} 2120 1300 0 0 {name=l_Msnkn_20_0 lab=vss}
-T {matched to XMsnkp} 2140 1225 0 0 0.18 0.18 {}
-C {capa.sym} 0 1560 0 0 {name=Cref
+
+T {wire loads} 2620 1520 0 0 0.3 0.3 {}
+
+N 2660 1760 3380 1760 {lab=vss}
+N 3380 1760 3380 2050 {lab=vss}
+
+C {capa.sym} 2660 1650 0 0 {name=Cref
 value=1f
 m=1}
-C {lab_pin.sym} 0 1530 0 0 {name=l_Cref_0_-30 lab=ref}
-C {lab_pin.sym} 0 1590 0 0 {name=l_Cref_0_30 lab=vss}
-T {wire-load estimates} 40 1485 0 0 0.18 0.18 {}
-C {capa.sym} 420 1560 0 0 {name=Cnrail
+C {lab_pin.sym} 2660 1620 0 0 {name=l31 lab=ref}
+N 2660 1680 2660 1760 {lab=vss}
+C {capa.sym} 2770 1650 0 0 {name=Cnrail
 value=2f
 m=1}
-C {lab_pin.sym} 420 1530 0 0 {name=l_Cnrail_0_-30 lab=nrail}
-C {lab_pin.sym} 420 1590 0 0 {name=l_Cnrail_0_30 lab=vss}
-C {capa.sym} 840 1560 0 0 {name=Cprail
+C {lab_pin.sym} 2770 1620 0 0 {name=l32 lab=nrail}
+N 2770 1680 2770 1760 {lab=vss}
+C {capa.sym} 2880 1650 0 0 {name=Cprail
 value=2f
 m=1}
-C {lab_pin.sym} 840 1530 0 0 {name=l_Cprail_0_-30 lab=prail}
-C {lab_pin.sym} 840 1590 0 0 {name=l_Cprail_0_30 lab=vss}
-C {capa.sym} 1260 1560 0 0 {name=Cncap
+C {lab_pin.sym} 2880 1620 0 0 {name=l33 lab=prail}
+N 2880 1680 2880 1760 {lab=vss}
+C {capa.sym} 2990 1650 0 0 {name=Cncap
 value=0.5f
 m=1}
-C {lab_pin.sym} 1260 1530 0 0 {name=l_Cncap_0_-30 lab=ncap}
-C {lab_pin.sym} 1260 1590 0 0 {name=l_Cncap_0_30 lab=vss}
-C {capa.sym} 1680 1560 0 0 {name=Cpcap
+C {lab_pin.sym} 2990 1620 0 0 {name=l34 lab=ncap}
+N 2990 1680 2990 1760 {lab=vss}
+C {capa.sym} 3100 1650 0 0 {name=Cpcap
 value=0.5f
 m=1}
-C {lab_pin.sym} 1680 1530 0 0 {name=l_Cpcap_0_-30 lab=pcap}
-C {lab_pin.sym} 1680 1590 0 0 {name=l_Cpcap_0_30 lab=vss}
-C {capa.sym} 2100 1560 0 0 {name=Cndrain
+C {lab_pin.sym} 3100 1620 0 0 {name=l35 lab=pcap}
+N 3100 1680 3100 1760 {lab=vss}
+C {capa.sym} 3210 1650 0 0 {name=Cndrain
 value=1f
 m=1}
-C {lab_pin.sym} 2100 1530 0 0 {name=l_Cndrain_0_-30 lab=ndrain}
-C {lab_pin.sym} 2100 1590 0 0 {name=l_Cndrain_0_30 lab=vss}
-C {capa.sym} 0 1820 0 0 {name=Cpdrain
+C {lab_pin.sym} 3210 1620 0 0 {name=l36 lab=ndrain}
+N 3210 1680 3210 1760 {lab=vss}
+C {capa.sym} 3320 1650 0 0 {name=Cpdrain
 value=1f
 m=1}
-C {lab_pin.sym} 0 1790 0 0 {name=l_Cpdrain_0_-30 lab=pdrain}
-C {lab_pin.sym} 0 1850 0 0 {name=l_Cpdrain_0_30 lab=vss}
-C {capa.sym} 420 1820 0 0 {name=Cnrep
+C {lab_pin.sym} 3320 1620 0 0 {name=l37 lab=pdrain}
+N 3320 1680 3320 1760 {lab=vss}
+
+C {capa.sym} 2660 1900 0 0 {name=Cnrep
 value=0.5f
 m=1}
-C {lab_pin.sym} 420 1790 0 0 {name=l_Cnrep_0_-30 lab=nrep}
-C {lab_pin.sym} 420 1850 0 0 {name=l_Cnrep_0_30 lab=vss}
-C {capa.sym} 840 1820 0 0 {name=Cprep
+C {lab_pin.sym} 2660 1870 0 0 {name=l38 lab=nrep}
+N 2660 1930 2660 2050 {lab=vss}
+C {capa.sym} 2770 1900 0 0 {name=Cprep
 value=0.5f
 m=1}
-C {lab_pin.sym} 840 1790 0 0 {name=l_Cprep_0_-30 lab=prep}
-C {lab_pin.sym} 840 1850 0 0 {name=l_Cprep_0_30 lab=vss}
-C {capa.sym} 1260 1820 0 0 {name=Cnmid
+C {lab_pin.sym} 2770 1870 0 0 {name=l39 lab=prep}
+N 2770 1930 2770 2050 {lab=vss}
+C {capa.sym} 2880 1900 0 0 {name=Cnmid
 value=0.5f
 m=1}
-C {lab_pin.sym} 1260 1790 0 0 {name=l_Cnmid_0_-30 lab=nmid}
-C {lab_pin.sym} 1260 1850 0 0 {name=l_Cnmid_0_30 lab=vss}
-C {capa.sym} 1680 1820 0 0 {name=Cpmid
+C {lab_pin.sym} 2880 1870 0 0 {name=l40 lab=nmid}
+N 2880 1930 2880 2050 {lab=vss}
+C {capa.sym} 2990 1900 0 0 {name=Cpmid
 value=0.5f
 m=1}
-C {lab_pin.sym} 1680 1790 0 0 {name=l_Cpmid_0_-30 lab=pmid}
-C {lab_pin.sym} 1680 1850 0 0 {name=l_Cpmid_0_30 lab=vss}
-C {capa.sym} 2100 1820 0 0 {name=Ccmn
+C {lab_pin.sym} 2990 1870 0 0 {name=l41 lab=pmid}
+N 2990 1930 2990 2050 {lab=vss}
+C {capa.sym} 3100 1900 0 0 {name=Ccmn
 value=1f
 m=1}
-C {lab_pin.sym} 2100 1790 0 0 {name=l_Ccmn_0_-30 lab=cmn}
-C {lab_pin.sym} 2100 1850 0 0 {name=l_Ccmn_0_30 lab=vss}
-C {capa.sym} 0 2080 0 0 {name=Ccmc
+C {lab_pin.sym} 3100 1870 0 0 {name=l42 lab=cmn}
+N 3100 1930 3100 2050 {lab=vss}
+C {capa.sym} 3210 1900 0 0 {name=Ccmc
 value=1f
 m=1}
-C {lab_pin.sym} 0 2050 0 0 {name=l_Ccmc_0_-30 lab=cmc}
-C {lab_pin.sym} 0 2110 0 0 {name=l_Ccmc_0_30 lab=vss}
+C {lab_pin.sym} 3210 1870 0 0 {name=l43 lab=cmc}
+N 3210 1930 3210 2050 {lab=vss}
