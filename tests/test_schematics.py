@@ -14,6 +14,31 @@ TYPED = sorted(p for p in (ROOT / "design").glob("*.spice") if p.stem not in LEV
 DRAWN = sorted(cell for cell in CELLS if not (ROOT / "design" / f"{cell}.spice").exists())
 
 
+def net_terminals(text):
+    count = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        if words[0][0] in "Cc":
+            nodes = words[1:3]
+        else:
+            nodes = [w for w in words[1:] if "=" not in w][:-1]
+        for node in nodes:
+            count[node] = count.get(node, 0) + 1
+    return count
+
+
+def stray_nets(text):
+    header = re.search(r"^\.subckt \S+ (.*)$", text, re.M)
+    if header is None:
+        raise ValueError("no .subckt line")
+    ports = header.group(1).split()
+    count = net_terminals(text)
+    return sorted(net for net, n in count.items()
+                  if re.fullmatch(r"net\d+", net) or (n < 2 and net not in ports))
+
+
 def device_lines(text):
     lines = []
     for line in text.splitlines():
@@ -37,6 +62,12 @@ class Schematics(unittest.TestCase):
                 self.assertNotIn("typed out by", text)
                 self.assertRegex(text, re.compile(r"^N ", re.M))
 
+    def test_every_net_is_labelled_and_connected(self):
+        for cell in CELLS:
+            with self.subTest(cell=cell):
+                netlist = (ROOT / "build/netlist" / f"{cell}.spice").read_text()
+                self.assertEqual(stray_nets(netlist), [])
+
     def test_committed_schematics_are_current(self):
         for leaf in TYPED:
             with self.subTest(leaf=leaf.stem):
@@ -51,6 +82,23 @@ class Schematics(unittest.TestCase):
                 name, ports, _ = spice2sch.parse(leaf.read_text())
                 self.assertEqual(header, [name] + ports)
                 self.assertEqual(device_lines(netlist), device_lines(leaf.read_text()))
+
+
+class StrayNets(unittest.TestCase):
+    GOOD = ".subckt cell a b\nXM1 a b n1 b sg13_lv_nmos w=1u l=1u ng=1 m=1\nC1 n1 b 1f m=1\n.ends\n"
+
+    def test_good_cell(self):
+        self.assertEqual(stray_nets(self.GOOD), [])
+
+    def test_unlabelled_node_is_found(self):
+        self.assertEqual(stray_nets(self.GOOD.replace("n1 b sg13", "net3 b sg13")), ["n1", "net3"])
+
+    def test_load_on_a_floating_label_is_found(self):
+        self.assertEqual(stray_nets(self.GOOD.replace("C1 n1", "C1 n2")), ["n1", "n2"])
+
+    def test_missing_header_fails(self):
+        with self.assertRaises(ValueError):
+            stray_nets(self.GOOD.replace(".subckt cell a b", "* no header"))
 
 
 class Format(unittest.TestCase):
