@@ -8,7 +8,7 @@ COSIM := build/cosim/beadle_cosim.so
 RTL := rtl/beadle_seq.sv rtl/beadle_cosim.sv
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists schematics cosim channel test logic unit signoff flow clean
+.PHONY: all netlists schematics pictures cosim channel test logic unit signoff flow clean
 
 all: netlists cosim channel
 
@@ -22,6 +22,14 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlist $<
 	@test -s $@
+
+# schematic pictures for the notes
+pictures: doc/fiota.png
+doc/%.png: xschem/%.sch
+	@mkdir -p build/picture $(HOME)/.xschem
+	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' --svg --plotfile $(CURDIR)/build/picture/$*.svg $<
+	rsvg-convert -w 4800 build/picture/$*.svg -o build/picture/$*.png
+	convert build/picture/$*.png -trim +repage -resize 3200x -colors 32 PNG8:$@
 
 # vlnggen names its library after the first .v file; with SystemVerilog sources it writes '.so'
 cosim: $(COSIM)

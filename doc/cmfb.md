@@ -1,6 +1,6 @@
 # cmfb: common-mode sensing and correction
 
-cmfb holds the integrator output CM at vdd/2, which is 0.45 V at tt. Each output drives the input of a small CMOS inverter, and the two halves of every inverter steer current sources and sinks that cmfb puts directly on outp and outn. The CM is therefore sensed by inverters and corrected both ways. What makes the inverters usable at every corner is that their trip point is the reference by construction: a replica inverter with its input on the reference sets the two rails from which all of them run.
+cmfb holds the integrator output CM at vdd/2, which is 0.45 V at tt. Each output drives the input of a small CMOS inverter, and the two halves of every inverter steer current sources and sinks that cmfb puts directly on outp and outn. The CM is therefore sensed by inverters and corrected both ways. What makes the inverters usable at every corner is that their trip point is the reference by construction: a replica inverter with its input on the reference sets the two rails from which all of them run. The cell is drawn in xschem/cmfb.sch, the source of its netlist, with the NMOS halves, the nrail servo and the correction devices in the top row and the PMOS halves and the prail servo as its mirror image below.
 
 ## Operation
 
@@ -92,6 +92,20 @@ Run A is `signoff sim signoff/beadle.toml BENCH --corner CORNER` at commit 532f5
 cm_step applies a 20 mV step with 20 ns edges in series with both sense inputs, which the loop answers by moving the output CM 20 mV down. It filters the CM with a 0.5 us RC against the ripple of the pulsed output stage. At ff_hot the 5.3% is that ripple, as in the previous design. In a hand run of the same deck at ff_hot with the waveforms written out, the filtered CM still carries 2 mV peak to peak at rest and moves monotonically after both edges, and the peak that the bench reads lies at the end of its window (59.5 us).
 
 cm_settle is the channel's reset sequence on a block bench: pixel, column load and 2 pF column line, rarray with the Rin bypass, fiota, cmfb, intcap with its resets, the bias on vref through 1 kOhm and the dac with a fixed decision. Row select rises at 4 us with the integrator reset and the bypass already on, and brings the column from 0 V to its reset level. The bypass ends 26 us later and the reset 30 us later, where the first conversion would start. After one conversion cycle the reset and bypass return together with a transfer that steps the column down by at least 400 mV, and the same timing follows. The bench prints the output CM against ref, averaged over the last cycle before the first step and over the last reset cycle after each step. The largest move from the level before the steps is 6.1 mV (ff_hot), against 125 mV with the old cmfb in the ss_cold channel frames. It costs 125 to 144 s of CPU a corner (run A, on a machine shared with other jobs).
+
+### Drawn schematic against the typed netlist
+
+Before design/cmfb.spice was removed, netgen with the kit's setup file matched the netlist of the drawn schematic against it uniquely and without property errors, and the sorted device lines of the two netlists were identical. cm_step at tt then gave the same figures from both (schematic, `signoff sim signoff/beadle.toml cm_step --corner tt`, the typed netlist of commit 57d1206 against the drawn schematic of commit 45fee6a):
+
+| Figure | typed, 57d1206 | drawn, 45fee6a |
+|---|---|---|
+| overshoot_pct | 0.9409 | 0.9409 |
+| cm_step_mv | 19.949 | 19.949 |
+| cm_out_v | 0.44648 | 0.44648 |
+| icmfb_na | 96.859 | 96.859 |
+| analysis time, s | 129 | 120 |
+
+The overshoot at tt is 0.94% here against 0.90% in run A, which predates the resizing of the bias cell and the dac (commit 1f30204). The other corners were not rerun.
 
 ### Crossings
 

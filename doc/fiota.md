@@ -14,6 +14,12 @@ The output stage gives each CL node the current I_onÂ·(x2 delayed by one stage â
 
 fiota has no common-mode control of its own. cmfb senses outp and outn and sources or sinks current on them directly, and the net CM current that the pulsed output stage needs reaches CL through Riso (see the cmfb note). From the static CM error in cm_step and the loop's transconductance, that is near 10 nA a side at tt and 25 nA at ff_hot.
 
+## Schematic
+
+The cell is drawn in xschem/fiota.sch, the source of its netlist, and the picture below is rendered from it by `make pictures`. The top row holds the floating-inverter input stage and the two starved chains, the middle row the C-element with its keeper and the output stage of each side with CL and Riso, and the bottom row the wire-load estimates. The chain outputs, q and the starve biases reach their gates by label.
+
+![fiota schematic](fiota.png)
+
 ## Sizing
 
 | Quantity | Value | Reason |
@@ -64,6 +70,19 @@ In fiota_char the dac runs a fixed pattern (d = 1 in one period of five), which 
 
 With the bias cell the decision path at ff_hot takes 142 and 160 ns instead of 211 and 240 ns with the 20 nA stand-ins, because the starve currents there are 1.47 times typical. ifiota at tt is 117 nA, against 166 nA before, because fiota no longer carries CM sources and sinks, and cmfb now supplies the net CM current of the output stage.
 
+### Drawn schematic against the typed netlist
+
+Before design/fiota.spice was removed, netgen with the kit's setup file matched the netlist of the drawn schematic against it uniquely and without property errors, and the sorted device lines of the two netlists were identical. ota_step at tt then gave the same figures from both (schematic, `signoff sim signoff/beadle.toml ota_step --corner tt`, the typed netlist of commit 57d1206 against the drawn schematic of commit 23df1ff):
+
+| Figure | typed, 57d1206 | drawn, 23df1ff |
+|---|---|---|
+| overshoot_pct, worst of three CMs | 0.50227 | 0.50228 |
+| overshoot_pct at 0.336, 0.446 and 0.636 V input CM | 0.267, 0.502, 0.242 | 0.267, 0.502, 0.242 |
+| step_mv at the same CMs | 49.882, 49.903, 49.871 | 49.882, 49.903, 49.871 |
+| analysis time, s | 270 | 247 |
+
+The worst overshoot moves in its fifth digit because xschem lists the devices in another order. The worst overshoot at tt is 0.50% here against 0.29% in run A, which predates the resizing of the bias cell and the dac (commit 1f30204) that feeds this bench. The cause of the difference was not looked into, and the other corners were not rerun.
+
 ## Static transfer (fiota_gm)
 
 The bench fiota_gm holds both outputs at 0.45 V and steps the differential input in 8 us steps about a 0.5 V common mode. The average output current (half the difference of the two output currents) is, at tt (fiota_gm by tools/sim at tt, schematic):
@@ -89,3 +108,5 @@ The first cmc transconductor was a single long NMOS. This process has a strong r
 With the output CM back near vdd/2 at ff_hot, the follower still failed there at the highest input CM (0.66 V). The step reached only 46 mV after 20 us, and a sweep of that case gave 41.6, 43.9 and 46.0 mV at input CMs of 0.61, 0.635 and 0.66 V, against 49.4 mV at 0.37 V. At ff_hot the minimum first-stage PMOS kept y high until x came within about 0.2 V of vdd, and the input PMOS, whose gates sat near 0.6 V, were then in triode with tp equal to x. The two x nodes were tied through tp at the moment of the decision, so the skew and G collapsed over a band of input CMs around 0.6 V. A 0.15 x 4 um PMOS in the first stage fixed it. In hand runs of the follower at ff_hot with a 0.61 V input CM, the step reached 49.4 mV 9 us after the edge with 0.15 x 4 um, against 46.5 mV with 0.15 x 2 um, 43.3 mV with 0.15 x 1 um and 30.9 mV with the minimum device.
 
 The first run at ss_cold lost the differential step at an input CM of 0.25 and 0.35 V. The input NMOS could no longer pull tn down far enough to pass the discharge tail, so the stage stopped oscillating. The NMOS keep-alive devices, mirror images of the PMOS ones, fixed it.
+
+When fiota was first drawn in xschem, its internal nodes had no labels. xschem named them net1 to net26, and the wire-load capacitors, whose labels (tailp, s1p1 and so on) then matched no device pin, sat on nets of their own. The sorted device lines of the new netlist differed from the typed one, which caught it before anything was simulated. Every internal node now carries a label, and the schematic tests fail on an unnamed net or on a net with a single terminal.
