@@ -29,7 +29,7 @@ doc/%.png: xschem/%.sch
 	@mkdir -p build/picture $(HOME)/.xschem
 	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' --svg --plotfile $(CURDIR)/build/picture/$*.svg $<
 	rsvg-convert -w 4800 build/picture/$*.svg -o build/picture/$*.png
-	convert build/picture/$*.png -trim +repage -resize 3200x -colors 32 PNG8:$@
+	convert build/picture/$*.png -trim +repage -resize 3200x -colors 32 -strip -define png:exclude-chunks=date,time PNG8:$@
 
 # vlnggen names its library after the first .v file; with SystemVerilog sources it writes '.so'
 cosim: $(COSIM)
