@@ -26,6 +26,8 @@ for a low input CM at ss_cold} 640 520 0 0 0.18 0.18 {}
 T {input NMOS, 20 nA at vin = 0.34 V
 at ss_cold} 120 700 0 0 0.2 0.2 {}
 T {switch Mn, on while q is high} 850 700 0 0 0.2 0.2 {}
+T {matched to Minp1} 1285 320 0 0 0.2 0.2 {}
+T {matched to Minn1} 1285 590 0 0 0.2 0.2 {}
 T {discharge tail 40 nA
 (2x nstarve reference)} 850 815 0 0 0.2 0.2 {}
 
