@@ -119,6 +119,27 @@ def stimulus(period, release, stop):
     return "\n".join(lines) + "\n"
 
 
+def clock_source(period, stop, high, rise=5e-9, segments=10):
+    """PWL lines of the analog clock: edges at period/4 + k period and half a period later, each a
+    straight ramp of length rise cut into equal segments. The corners are breakpoints, which keep the
+    time steps short where the comparator's clock buffer switches."""
+    if not (period > 0 and stop > 0 and high > 0 and 0 < rise < period / 2 and segments >= 1):
+        raise ValueError(f"no clock for period {period}, stop {stop}, high {high}, rise {rise}")
+    points = [(0.0, 0.0)]
+    start = period / 4
+    while start <= stop:
+        for begin, low_to_high in ((start, True), (start + period / 2, False)):
+            for index in range(segments + 1):
+                fraction = index / segments
+                points.append((begin + fraction * rise, high * (fraction if low_to_high else 1 - fraction)))
+        start += period
+    pairs = [f"{time:.9e} {volts:.6f}" for time, volts in points]
+    lines = ["vclk clk_source 0 pwl("]
+    lines += [f"+ {' '.join(pairs[i:i + 6])}" for i in range(0, len(pairs), 6)]
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
 def parse_levels(text):
     """Target swing in volts for each percentage of a comma-separated list."""
     try:
@@ -165,6 +186,7 @@ def main():
         folder = base / f"level{percent}"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "stimulus.txt").write_text(stimulus(period, RELEASE, stop))
+        (folder / "clock.sp").write_text(clock_source(period, stop, float(os.environ["SIGNOFF_VDDD"])))
         return run(folder, deck)
 
     outcomes = {percent: (None, "", 0.0, 0) for percent in levels}

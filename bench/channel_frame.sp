@@ -1,6 +1,6 @@
 Beadle channel, one frame with the cosimulated logic
 * Included by bench/channel.py after the corner header, the cells and these parameters:
-* period, t_stop, fd_step, and the d_cosim model 'logic'. channel.py also writes stimulus.txt.
+* period, t_stop, fd_step, and the d_cosim model 'logic'. channel.py also writes stimulus.txt and clock.sp.
 
 * supplies and reference
 vvdd vdd 0 {vdd}
@@ -16,9 +16,9 @@ rvref vref_source vref 1k
 astimulus [clk_digital rst_n_digital] stimulus
 .model stimulus d_source(input_file="stimulus.txt")
 
-* clock at the logic level, 5 ns edges, through the buffer's source impedance
-abridge_clk [clk_digital] [clk_source] clockbridge
-.model clockbridge dac_bridge(out_low=0 out_high={vddd} t_rise=5n t_fall=5n)
+* clock at the logic level, 5 ns edges, through the buffer's source impedance; clock.sp holds the
+* same edges as stimulus.txt as a PWL source
+.include clock.sp
 rclk clk_source clk 200
 
 * floating diffusion: reset to vpix, stepped down by fd_step at the transfer

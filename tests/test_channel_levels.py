@@ -28,6 +28,45 @@ class Levels(unittest.TestCase):
                 channel.parse_levels(text)
 
 
+class Clock(unittest.TestCase):
+    @staticmethod
+    def points(text):
+        numbers = " ".join(line[1:] for line in text.splitlines()[1:] if line.startswith("+")).replace(")", "").split()
+        values = [float(number) for number in numbers]
+        return list(zip(values[0::2], values[1::2]))
+
+    def test_edges_match_the_stimulus(self):
+        points = self.points(channel.clock_source(2e-6, 5e-6, 1.2))
+        self.assertEqual(points[0], (0.0, 0.0))
+        self.assertEqual(points[1], (0.5e-6, 0.0))
+        self.assertAlmostEqual(points[11][0], 0.505e-6)
+        self.assertAlmostEqual(points[11][1], 1.2)
+        self.assertAlmostEqual(points[12][0], 1.5e-6)
+        self.assertAlmostEqual(points[12][1], 1.2)
+        self.assertAlmostEqual(points[22][1], 0.0)
+        self.assertAlmostEqual(points[23][0], 2.5e-6)
+
+    def test_ramp_is_straight_and_cut_in_ten(self):
+        points = self.points(channel.clock_source(2e-6, 5e-6, 1.08))
+        rise = points[1:12]
+        self.assertEqual(len(rise), 11)
+        for (t0, v0), (t1, v1) in zip(rise, rise[1:]):
+            self.assertAlmostEqual(t1 - t0, 0.5e-9)
+            self.assertAlmostEqual(v1 - v0, 0.108)
+        times = [time for time, _ in points]
+        self.assertEqual(times, sorted(times))
+
+    def test_one_megahertz(self):
+        points = self.points(channel.clock_source(1e-6, 3e-6, 1.2))
+        self.assertEqual(points[1], (0.25e-6, 0.0))
+        self.assertAlmostEqual(points[23][0], 1.25e-6)
+
+    def test_bad_timing_fails(self):
+        for args in ((0, 5e-6, 1.2), (2e-6, 5e-6, 0), (2e-6, 5e-6, 1.2, 2e-6)):
+            with self.assertRaises(ValueError):
+                channel.clock_source(*args)
+
+
 class Stall(unittest.TestCase):
     STOPPED = "doAnalyses: TRAN:  Timestep too small; time = 0.000444559, timestep = 6.25e-20: cause unrecorded.\n"
 
