@@ -15,12 +15,14 @@ RELEASE = 30e-6
 FRAME_CYCLES = 288
 
 
-# Simulator settings of the frames, tried in this order. A frame at the fast settings sometimes stops
-# with 'timestep too small' (see the channel note), and such a level is run again at the fine settings
-# of the first sign-off runs, which `make channel-fine` also uses to check the fast codes.
+# Simulator settings of the frames (options, longest time step), tried in this order. A frame at the
+# fast settings sometimes stops with 'timestep too small' (see the channel note), and such a level is
+# run again at the fine settings of the first sign-off runs, and then once more with the time step
+# bounded at 10 ns, which changes the step sequence. `make channel-fine` runs the fine settings alone.
 SETTINGS = {
-    "fast": ".option xtrtol=7 chgtol=1e-15",
-    "fine": ".option chgtol=1e-16",
+    "fast": (".option xtrtol=7 chgtol=1e-15", "50n"),
+    "fine": (".option chgtol=1e-16", "50n"),
+    "finest": (".option chgtol=1e-16", "10n"),
 }
 STALL = "Timestep too small"
 
@@ -181,7 +183,8 @@ def main():
         deck = header(f"Beadle channel frame at {percent}%") + "\n".join([
             f".param period={period:.6e} t_stop={stop:.6e} fd_step={steps[percent]:.6f}",
             f'.model logic d_cosim simulation="{cosim}"',
-            SETTINGS[settings],
+            SETTINGS[settings][0],
+            f".csparam max_step={SETTINGS[settings][1]}",
             frame])
         folder = base / f"level{percent}"
         folder.mkdir(parents=True, exist_ok=True)

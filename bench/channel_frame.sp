@@ -1,6 +1,6 @@
 Beadle channel, one frame with the cosimulated logic
 * Included by bench/channel.py after the corner header, the cells and these parameters:
-* period, t_stop, fd_step, and the d_cosim model 'logic'. channel.py also writes stimulus.txt and clock.sp.
+* period, t_stop, fd_step, max_step and the d_cosim model 'logic'. channel.py also writes stimulus.txt and clock.sp.
 
 * supplies and reference
 vvdd vdd 0 {vdd}
@@ -63,7 +63,7 @@ rrow_select row_select_logic rs 1k
 .csparam stop_time={t_stop}
 
 .control
-tran 10n $&stop_time 0 50n
+tran 10n $&stop_time 0 $&max_step
 let half = vddd_level / 2
 meas tran t0_reset when v(integrator_reset_logic)=half fall=1
 meas tran t0_signal when v(integrator_reset_logic)=half fall=2
