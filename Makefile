@@ -8,7 +8,7 @@ COSIM := build/cosim/beadle_cosim.so
 RTL := rtl/beadle_seq.sv rtl/beadle_cosim.sv
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists schematics pictures cosim channel channel-fine test logic unit signoff flow clean
+.PHONY: all netlists schematics pictures cosim channel channel-fine crossings test logic unit signoff flow clean
 
 all: netlists cosim channel
 
@@ -46,6 +46,15 @@ channel-fine: netlists cosim
 	for corner in tt ss_cold ff_hot; do \
 	  BEADLE_FRAME_SETTINGS=fine BEADLE_LEVELS=50 signoff sim signoff/beadle.toml channel --corner $$corner || exit 1; \
 	done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# results in build/crossings/DECK_CORNER.txt
+CROSSING_DECKS := pixel_dc startup dac_glitch cmfb_loop cm_settle ota_step intcap_char comp_char lvlup_char channel_startup
+CROSSINGS := ss_cold_lowrc ff_hot_lowv tt_lowv
+crossings: netlists
+	@mkdir -p build/crossings
+	for deck in $(CROSSING_DECKS); do for corner in $(CROSSINGS); do echo $$deck $$corner; done; done | \
+	  xargs -P $${JOBS:-3} -n 2 sh -c 'tools/sim bench/$$0.sp $$1 build/crossings/$${0}_$$1 > build/crossings/$${0}_$$1.txt 2>&1 || echo "$$0 at $$1 failed"'
 
 logic:
 	@mkdir -p build/logic
