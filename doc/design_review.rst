@@ -4,8 +4,9 @@ Design review
 The plan of the channel was reviewed before design work by reading it against the specification
 and working concrete cases through it by hand. Nothing was simulated in the review. Each finding
 below has its failing case, the fix now in the design, and the test or run that covers it. No limit
-of the specification was eased. Findings DR1 to DR13 come from the first review round and SR1 and
-SR2 from a second reading of the plan.
+of the specification was eased. Findings DR1 to DR13 come from the first review round, SR1 and
+SR2 from a second reading of the plan, and RV1 to RV11 from a review of the first circuit as built,
+with the plan for corners, mismatch and the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -121,3 +122,78 @@ SR2 from a second reading of the plan.
        are a quarter of the plan's (Rin 12 MOhm, I_D 12.5 nA) and the OTA carries at most about
        50 nA.
      - ota_step bench at every corner; fiota_gm bench; channel bench codes at 10, 50 and 90%
+   * - RV1
+     - A tt frame took about 3500 s of CPU and CI ran 11.5 frame equivalents, about 9 CPU-hours, far
+       over the 3 CPU-hours that a 2-core machine gives CI.
+     - serious
+     - Three attempts on the simulator settings and the deck (channel note, Simulation time). The
+       logic takes its clock and reset as digital stimulus, the clock pin a ramp cut into ten
+       segments, and the frames run at xtrtol 7 and chgtol 1e-15, 1100 to 1600 s a frame, with a
+       stopped frame run again at finer settings. Not met: the 400 s frame and the 3 CPU-hours stay
+       open.
+     - CPU table printed by make test; pending item cpu_time
+   * - RV2
+     - The bias copies and the DAC's 5:4 mirrors, all in weak inversion, gave a column gain sigma
+       near 2.5% against the 1% limit.
+     - serious
+     - The columns bench runs 30 fixed seeds of short transistor benches of a whole column and
+       prints each seed's full scale, raw offset and the figures the model will take. The copies and
+       mirrors were resized against a written budget (columns note).
+     - columns bench, 30 seeds; gain_mismatch and column_offset with the model
+   * - RV3
+     - A shorted Riso is not caught by ota_step, whose follower output after Riso drives only about
+       50 fF.
+     - serious
+     - The circuit fault aimed at ota_step will be one that it is shown to catch, such as the first
+       chain-stage PMOS back at minimum size.
+     - faults check; not built yet (pending item faults)
+   * - RV4
+     - A DAC unit left at 4:4 moves no model row, because the model reads the same faulty current.
+     - serious
+     - The model-moving fault will be shown by hand to move a model row before it is planted.
+     - faults check; not built yet (pending items faults and model)
+   * - RV5
+     - A moved common-centroid unit leaves the netlist unchanged, so LVS cannot catch it.
+     - serious
+     - The layout fault will remove a substrate tie, which the project's own rule script (LU.b)
+       catches.
+     - faults check and rule script; nothing is drawn yet (pending items layout, rules, faults)
+   * - RV6
+     - cmfb sensed the CM with NMOS pairs, while the specification asks for inverter-based sensing.
+     - serious
+     - Two sense inverters share rails that a replica inverter with its input at vdd/2 servos, so
+       their trip point is vdd/2 by construction (cmfb note).
+     - cm_step, ota_step and cm_settle at every corner; cmfb_loop and cm_settle at the crossings
+   * - RV7
+     - The leaf schematics were typed out of the SPICE netlists as grids of labelled symbols with
+       no wires.
+     - serious
+     - Each leaf is drawn by hand in xschem and is the source of its netlist, after a netgen match
+       against the netlist it replaced. bias and dac are still typed out while they are redesigned.
+     - netgen comparison; test of the netlists' nets; pending item schematics
+   * - RV8
+     - ota_step, cm_step and cmfb_loop ran on ideal 20 nA bias sources.
+     - serious
+     - They take their bias from the bias cell, with VREF through 1 kOhm and the bias loaded by Rb,
+       the DAC and the column load.
+     - ota_step, cm_step at every corner
+   * - RV9
+     - Start-up was shown for the bias alone.
+     - serious
+     - The bench channel_startup ramps the supplies with the logic in reset and holds the time until
+       the OTA oscillates, the output CM and vcm settle, the comparator resolves and the bias holds to
+       30 us (the project's row channel_startup). vcm now comes from two diodes at vdd/2.
+     - channel_startup at every corner
+   * - RV10
+     - err90 was -1.57 LSB at ff_hot and -1.17 at ss_cold against -0.33 at tt.
+     - minor
+     - At ss_cold the reset-level phase puts the summing nodes near 0.60 V, where fiota's input
+       PMOS pair is nearly off and the OTA's average drive saturates near 45 nA (channel note).
+     - channel bench at every corner
+   * - RV11
+     - The output CM rose by 125 mV when row select brought the column up and fell back only at the
+       fixed sink's rate, so the two phases saw different CM trajectories.
+     - serious
+     - cmfb sources and sinks current on outp and outn, so it drives the CM both ways.
+     - cm_settle at every corner (the project's row cm_settle); the channel bench prints the output
+       CM in the first cycle of each window

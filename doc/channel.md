@@ -148,6 +148,86 @@ The bias is late at every crossing too. At ff, 70 C and 0.81 V the output CM end
 vdd/2 and still rises by 3.3 mV over the last 10 us, the crossing where cmfb's PMOS side is weakest
 (cmfb note).
 
+## Simulation time
+
+A frame costs what its Newton iterations cost. Every iteration evaluates all of the channel's
+transistors and rhigh units through OSDI, about 1.45 ms an iteration for some 300 instances on this
+machine (5.5 to 7 us a device), and a frame takes 3 to 4 iterations a time point and rejects a third
+of its time points. Two parts of the circuit set the time points. fiota's input stage oscillates at
+1.7 MHz at tt, and each period holds about ten starved transitions in a row (x, y and z of both
+chains, the C-element and its keeper, the output switches), which take 70 to 150 points a period
+with the charge tolerances below. The comparator's clock edges add the clock buffer, the precharge,
+the latch, the SR latch, the starved delay line and the flip-flop, 95 to 220 points a clock cycle. So
+a clock cycle holds 400 to 600 accepted points, of which the OTA gives about 300. These counts come
+from hand decks at tt that hold the comparator and lvlup alone, and fiota, cmfb and intcap alone,
+with every time point saved.
+
+ngspice stops with 'timestep too small' when a step lands in the middle of a regenerative flip: the
+comparator's slave latch at the sampling edge, its clock buffer or fiota's C-element with its
+keeper. The next Newton solve fails, and since ngspice hands the OSDI models the last Newton iterate
+instead of a prediction from the accepted point, the retries at shorter steps start from that
+failed iterate and never converge. The node that the message names (vref, clk, tailp) is only the
+first free node of the matrix. A small charge tolerance keeps the steps short through these flips,
+which is why the first sign-off runs used chgtol at 1e-16 C. For example, the comparator and lvlup
+alone with the time step bounded at 10 ns stop at the sampling edge 108.5 us into the run with
+chgtol at 1e-13 C, where a 3.7 ns step had carried the slave latch halfway through its flip, and
+they run 300 clock cycles whole at the default 1e-14 C.
+
+### What was tried
+
+The aim was a tt frame near 400 s of CPU. All runs below are one frame at tt and 50% unless noted,
+hand runs of bench/channel.py's decks with the circuits of commit 6f23dc6 (the same devices as
+1a30691), on a machine shared with other runs, so the CPU times compare only roughly.
+
+| Attempt | Settings | Outcome | CPU (s) |
+|---|---|---|---|
+| CI settings before | gear, reltol 1e-4, chgtol 1e-16, trtol 1 (XSPICE), clock sensed through an adc_bridge | whole (CI run of 95f8a0d) | about 3500 |
+| same, logic clock from stimulus.txt (fine settings) | as above, clock and reset to the logic as digital stimulus | whole, code 43 | 3789 |
+| 1, options | xtrtol 7, chgtol 1e-15 | whole at tt (code 43); stopped at 444.6 us in a later tt run | 1510 |
+| 1, options | xtrtol 7, chgtol 3e-15 | whole at tt (codes 8, 42, 77) and ff_hot; stopped at 243.5 us at ss_cold | 1158 to 1201 |
+| 1, options | xtrtol 7, default chgtol | stopped at 12.8 us (tt), 37.7 us (ff_hot), 8.4 us (ss_cold) | |
+| 1, options | reltol 1e-3 with chgtol 1e-16, 1e-15 or the default | stopped before 5 us | |
+| 1, options | maxord 1 (backward Euler), default chgtol | slower than chgtol 1e-15 over 40 us | |
+| 2, deck | digital stimulus for the logic's clock and reset, default chgtol, trtol 1, ff_hot | ran past 39.5 us, where the adc_bridge clock had stopped the frame | |
+| 2, deck | xtrtol 7, default chgtol, time step at most 10 ns | stopped at 277.5 us (tt), 303.5 us (ff_hot), 311.5 us (ss_cold), all at clock edges | about 890 projected |
+| 2, deck | xtrtol 7, chgtol 1e-13, time step at most 10 ns | stopped at 168.5 us (clock edge) | about 560 projected |
+| 3, deck | as the line above, with breakpoints every 0.2 ns over 6.4 ns after each clock edge | passed the clock edges, stopped at 386.55 us at the sampling edge | about 770 projected |
+| 3, deck | xtrtol 7, chgtol 1e-15, time step at most 10 ns | whole (code 42) | 1596 |
+
+The first attempt varied the simulator's tolerances alone. It gained a factor of about 2.5 over the
+CI settings, and every looser setting stopped somewhere in a frame. The second took the logic's
+clock and reset off the analog clock and bounded the time step, which ended the stalls at the
+adc_bridge's threshold crossing and inside fiota, but not at the comparator's edges. The third
+forced short steps near the clock edges with a comb of breakpoints, which carried the clock edges but
+not the sampling edge, whose time moves with the corner. None of the three came near 400 s.
+
+### Settings kept
+
+The frames run with gear integration, reltol 1e-4, xtrtol 7 and chgtol 1e-15. The logic takes its
+clock and reset as digital stimulus (stimulus.txt), and the channel's clock pin gets the same edges
+from a PWL source (clock.sp) whose 5 ns ramps are cut into ten straight segments. Each corner of a
+segment is a breakpoint, after which ngspice starts again with a short step, so the steps stay short
+while the comparator's clock buffer switches. With a single ramp per edge, the three frames at ff_hot
+stopped at the same clock edge (180.5 us), and with the cut ramp that frame ran whole.
+
+A frame at these settings still stops now and then, at the sampling edge or near a clock edge (one of
+two test frames at tt with the cut ramp, at 484.5 us). bench/channel.py therefore runs a stopped
+level again at the fine settings of the first sign-off runs (chgtol 1e-16 and ngspice's trtol of 1
+for XSPICE circuits), and once more with the time step bounded at 10 ns if that stops too. It keeps
+the log of each stopped run as run_SETTINGS.log and prints runsNN, the number of runs a level took.
+The CPU table of `make test` counts the stopped runs as well. A run at the fine settings also stopped
+once (ss_cold, 222.5 us, with the single-ramp clock), which is why the ladder has a third step.
+
+`make channel-fine` runs one frame a corner (50%) at the fine settings alone. The code of a level can
+differ by one between two settings, because the OTA's oscillation reaches the sampling edges at
+another phase when the step sequence changes. In the tt frame above, the reset phase ended with the
+integrator state 0.7 mV apart between the fine and fast settings, and the signal phase with the count
+one apart and the state 14 mV apart, against 25 mV a count.
+
+A frame at the fast settings takes 1100 to 1600 s of CPU, and a stopped level costs its partial run
+on top of a fine one (3500 to 3800 s at tt). The target of about 400 s is not reached, and the whole
+.ci/run stays above 3 CPU-hours (see the CPU table that `make test` prints).
+
 ## Design failures met
 
 **OTA inputs swapped.** The first channel run had integ_core's summing nodes on fiota's
@@ -198,15 +278,13 @@ within the first cycle. The sequencer now gives a separate rin_bypass, which end
 the integrator reset, so the column has settled on its conversion load when the window starts.
 
 **Time-step stalls.** With ngspice's default chgtol (1e-14 C), a 100% swing frame at ff_hot
-stopped at 21.5 us with 'timestep too small', before the logic reset is released. With chgtol at
-1e-16 C the same frame ran past it. The charges that move on the nanoampere nodes are a few fC. The
-smaller chgtol costs more than twice the CPU time of a frame, so the channel bench first set it at
-ff_hot alone. The three tt frames of the next full run (with the separate Rin bypass) then stopped
-at 188.6 us, so it is now set at tt and ff_hot. ss_cold frames run whole without it.
+stopped at 21.5 us with 'timestep too small', and the tt frames of a later run at 188.6 us, so the
+first sign-off runs used chgtol 1e-16 C at tt and ff_hot, at more than twice the CPU time. The cause
+and the present settings are under Simulation time.
 
-**CPU time.** A frame takes about 3500 s of CPU at tt and 3150 s at ff_hot, both with chgtol at
-1e-16 C, and 1100 to 1200 s at ss_cold (runs T and B), against a target of 360 s. The input
-stage of the OTA oscillates at about 1.8 MHz, and ngspice resolves every edge of it.
+**CPU time.** A frame took about 3500 s of CPU at tt and 3150 s at ff_hot with chgtol at 1e-16 C,
+against a target of about 400 s. See Simulation time for what sets the time points and what was
+tried.
 
 **No start-up within 30 us.** The first runs of channel_startup (commit f455476, 44 us runs) printed
 1000 at tt, ss_cold and ff_hot, for two reasons. The output CM sat near 0.3 V when the bias came up,
