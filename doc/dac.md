@@ -16,6 +16,12 @@ The PMOS unit is self-cascoded. Each copy is a bottom device (w = 1 um, l = 8 um
 
 The NMOS switches (w = 0.5 um, l = 0.5 um) are driven by minimum inverters on vdd (gnp from db, gnn from d). The PMOS switches take vddh-level gates from a cross-coupled level shifter inside the cell (ha low when d = 1, hb low when d = 0). The two halves of each driver are identical, so a rising and a falling transition inject mirror-image charge and their sum cancels. We measure that sum against ideal steps placed at the 50% crossings of d, so any delay that differs between rising and falling edges also shows up.
 
+## Schematic
+
+The cell is drawn in xschem/dac.sch, the source of its netlist. The PMOS reference and the PMOS unit with its switches take the top half, on vddh, and the NMOS reference and unit the bottom half, on vss, with the references on the left and the units beside them, so each mirror and cascode is wired gate to gate. The level shifter and the NMOS switch drivers sit on the right, and the wire-load estimates at the bottom right. The copies of each reference and unit are one instance array (Mnu[5:1] gives XMnu[5] to XMnu[1]), so every copy is still its own device with its own mismatch draw. The instances stand in the schematic file in the order of the typed netlist, for a reason given under the design failures.
+
+Before design/dac.spice was removed, netgen with the kit's setup file matched the netlist of the drawn schematic against it uniquely and without property errors, and the sorted device lines of the two netlists, names aside, were identical. dac_glitch at tt then gave the same figures as the typed netlist (qglitch_fc 0.0113, in_na at 0.64 V 12.537, schematic, `tools/sim bench/dac_glitch.sp tt`).
+
 ## Ports
 
 | Port | Function |
@@ -60,3 +66,4 @@ Four times the copies' area was not free of trouble. NMOS copies of w = 1 um, l 
 
 In two trial sizings (1 x 80 um NMOS copies with the 2 x 40 um bias units, and 0.5 x 100 um copies) the dac_glitch deck stopped at tt with 'timestep too small' on the summing-node source, near 11 us into the supply ramp. The final sizing did not stop at any corner, but the stall is numerical and may come back with other sizes.
 
+The first drawing of the schematic listed its devices in another order than the typed netlist, and dac_glitch then stopped at tt 13.1 us into the supply ramp with 'timestep too small' on the summing-node source, with chgtol at 1e-15 as well. The circuit was the same, and the typed netlist ran through in the same checkout, so the order of the matrix alone decided whether a Newton step failed (see the channel note on stalls). The instances now stand in the typed order.
