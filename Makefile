@@ -2,21 +2,16 @@
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := pixel colload bias rarray dac fiota cmfb intcap comp lvlup
-TYPED := $(filter $(LEAVES),$(basename $(notdir $(wildcard design/*.spice))))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 COSIM := build/cosim/beadle_cosim.so
 RTL := rtl/beadle_seq.sv rtl/beadle_cosim.sv
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists schematics pictures cosim channel channel-fine crossings test logic unit signoff flow clean
+.PHONY: all netlists pictures cosim channel channel-fine crossings test logic unit signoff flow clean
 
 all: netlists cosim channel
 
-# Drawn schematics are the source. The others are still typed out of design/ and committed.
-schematics: $(TYPED:%=xschem/%.sch)
-$(TYPED:%=xschem/%.sch): xschem/%.sch: design/%.spice tools/spice2sch.py
-	$(PYTHON) tools/spice2sch.py $< $@
-
+# the drawn schematics are the source of every leaf netlist
 netlists: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem

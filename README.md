@@ -84,7 +84,7 @@ Other targets: `make logic` (sequencer bench and reset test in Icarus), `make sc
 | Path | Contents |
 |---|---|
 | design/ | hand-written leaf cells (SPICE, one block a file, sizes explained beside the devices) and the levels above them, integ_core and channel |
-| xschem/ | xschem schematics of the leaf cells, typed out from design/ by tools/spice2sch.py |
+| xschem/ | xschem schematics of the leaf cells, drawn by hand, the source of their netlists |
 | rtl/ | sequencer and up/down counter, the d_cosim top, and their benches |
 | bench/ | ngspice benches, the channel command and its measurement code |
 | signoff/ | sign-off configuration, the locked limits and the open items |

@@ -28,6 +28,12 @@ The gates of the eight PMOS units load pg with about 1.7 pF, and this sets the s
 
 At 0.81 V and 0 C the tail node sits at 0.24 V and pg at 0.385 V, leaving 0.15 V across Min2. The pass device has 0.31 V across it at 0.425 V of Vsg. The input devices are long (l = 40 um) on purpose, which lowers the common source node far enough for Min2 to stay saturated. A pass unit with a smaller W/L would raise Vsg and take this margin away, so the units keep the first cut's W/L of 0.05 and grow in area only.
 
+## Schematic
+
+The cell is drawn in xschem/bias.sch, the source of its netlist: the amplifier on the left with vref coming in, the pass device and Cc onto rb, the unit copies on pg, the two NMOS references with their cascode replicas and sinks, the starving references and the start-up on the right, vdd at the top and vss at the bottom. The pass units, the nstarve feeds and the pstarve sinks are instance arrays, one device a copy. The gates of the copies on pg reach it by label.
+
+Before design/bias.spice was removed, netgen with the kit's setup file matched the netlist of the drawn schematic against it uniquely and without property errors, and the device lines of the two netlists, names aside, were identical and in the same order (the order matters to a time-step stall, see the dac note).
+
 ## Ports
 
 | Port | Direction | Function |
