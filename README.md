@@ -21,7 +21,7 @@ and aims at 1.2 uW.
                           +-----------------------------------------------+      ^ clk
   bias: 5T amp forces VREF on Rb  (5 Ru) -> irefn irefp ncol nstarve pstarve   intcap: 2 x Cint 4 pF, T-switch reset <-- rst
                                                                                  Rin bypass drive -> rarray  <-- byp
-  cmfb: two NMOS pairs compare outp/outn with vdd/2 -> cmc -> fiota CM sources
+  cmfb: inverters sense outp/outn on rails that a replica servos to vdd/2, and source or sink on outp/outn
 ```
 
 ## Results
@@ -73,20 +73,23 @@ Two commands set everything up:
 
 | Command | What it does |
 |---|---|
-| `make` | types out the schematics, netlists them with xschem, builds the Verilator library for d_cosim and runs the channel bench at tt |
+| `make` | netlists the drawn schematics with xschem, builds the Verilator library for d_cosim and runs the channel bench at tt |
 | `make test` | unit tests of the measurement code, then `signoff run` on each configuration in signoff/, ending with a line `N passed, N failed` |
 
-Other targets: `make logic` (sequencer bench and reset test in Icarus), `make schematics`,
-`make netlists`, `make cosim`. `tools/sim BENCH tt` runs one block bench by hand.
+Other targets: `make logic` (sequencer bench and reset test in Icarus), `make netlists`,
+`make cosim`, `make pictures` (the schematic picture in doc/), `make channel-fine` (one frame a
+corner at the fine settings, to compare with the fast ones) and `make crossings` (each block's
+shortest bench at the crossings, outside CI). `tools/sim DECK CORNER` runs one deck by hand.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| design/ | hand-written leaf cells (SPICE, one block a file, sizes explained beside the devices) and the levels above them, integ_core and channel |
+| design/ | hand-written SPICE of the levels above the leaf cells, integ_core and channel |
 | xschem/ | xschem schematics of the leaf cells, drawn by hand, the source of their netlists |
 | rtl/ | sequencer and up/down counter, the d_cosim top, and their benches |
-| bench/ | ngspice benches, the channel command and its measurement code |
+| bench/ | ngspice benches, the channel and columns commands and their measurement code |
+| tools/ | tools/sim (one deck at a corner or crossing), the CPU table of the sign-off runs and the test command |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design notes of each block, the design review and the design failures |
 | tests/ | unit tests; tests/cases holds the project's own test inputs |
@@ -100,8 +103,8 @@ Other targets: `make logic` (sequencer bench and reset test in Icarus), `make sc
 | bias | vref rb irefn irefp ncol nstarve pstarve vdd vss | 5T amplifier, PMOS pass device onto Rb, 10 nA reference copies, column and starving bias, start-up |
 | rarray | vinp sump vinn sumn rb bypon bypb vdd vss | Rin pair (6 Ru each, 12 MOhm) and Rb (5 Ru, 10 MOhm) from a 2 MOhm unit, with dummies, and the reset bypass of five Rin units a side |
 | dac | sump sumn d db irefn irefp vdd vddh vss | cascoded PMOS (VDDH) and NMOS units of 12.5 nA, mirrored 5:4 from 10 nA references, steering switches and drivers |
-| fiota | inp inn outp outn cmc nstarve pstarve vdd vss | FIA input stage, starved inverter chain, C-element, pulsed output stage, CL, Riso |
-| cmfb | outp outn cmc nstarve pstarve vdd vss | CM sensing by two starved NMOS pairs against a vdd/2 reference, cmc diode |
+| fiota | inp inn outp outn cmc nstarve pstarve vdd vss | FIA input stage, starved inverter chain, C-element, pulsed output stage, CL, Riso; cmc is unused |
+| cmfb | outp outn cmc nstarve pstarve vdd vss | vdd/2 reference, replica inverter that servos the sense rails, a sense inverter on each output, current sources and sinks on outp and outn (cmc is the gate of the sources) |
 | intcap | sump sumn outp outn rst byp bypon bypb nstarve pstarve vdd vss | 2 x Cint (cap_cmim, 4 pF), T-switch resets and their drivers, and the drivers of rarray's bypass (bypon, bypb) |
 | comp | inp inn clk d db nstarve pstarve vdd vss | double-tail comparator, delayed-edge D flip-flop sampler, clock buffer |
 | lvlup | a y vdd vddd vss | VDDA to VDDD level shifter for the decision |
