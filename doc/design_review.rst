@@ -169,8 +169,8 @@ with the plan for corners, mismatch and the drawn core.
        no wires.
      - serious
      - Each leaf is drawn by hand in xschem and is the source of its netlist, after a netgen match
-       against the netlist it replaced. bias and dac are still typed out while they are redesigned.
-     - netgen comparison; test of the netlists' nets; pending item schematics
+       against the netlist it replaced. The typing script and the typed netlists are gone.
+     - netgen comparison (block notes); test of the netlists' nets
    * - RV8
      - ota_step, cm_step and cmfb_loop ran on ideal 20 nA bias sources.
      - serious
