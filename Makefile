@@ -54,7 +54,9 @@ CROSSINGS := ss_cold_lowrc ff_hot_lowv tt_lowv
 crossings: netlists
 	@mkdir -p build/crossings
 	for deck in $(CROSSING_DECKS); do for corner in $(CROSSINGS); do echo $$deck $$corner; done; done | \
-	  xargs -P $${JOBS:-3} -n 2 sh -c 'tools/sim bench/$$0.sp $$1 build/crossings/$${0}_$$1 > build/crossings/$${0}_$$1.txt 2>&1 || echo "$$0 at $$1 failed"'
+	  xargs -P $(or $(JOBS),2) -n 2 sh -c 'out=build/crossings/$${0}_$$1; \
+	    /usr/bin/time -f "cpu $$0 $$1: %U s user, %S s system" -a -o $$out.txt tools/sim bench/$$0.sp $$1 $$out > $$out.txt 2>&1 \
+	    || { echo "$$0 at $$1 failed" | tee -a $$out.txt; }'
 
 logic:
 	@mkdir -p build/logic
