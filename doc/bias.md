@@ -64,6 +64,18 @@ The small nstarve feeds carry a unit current only approximately. Against the fir
 
 With mismatch, the columns bench (30 seeds at tt, commit b2ae3e6) gives a sigma of 1.08% for irefn against I_b/5, 1.33% for irefp and 1.34 mV for the amplifier offset, against 3.12%, 3.94% and 1.99 mV with the first cut. The columns note has the budget behind these figures.
 
+## Crossings
+
+The startup bench was run at the three crossings of the specification's ranges by `make crossings` at commit e33bce7, on the schematic, outside CI. Its row is the specification's bias start-up limit.
+
+| Figure | Limit | ss, 0 C, 0.81 V, low R and C | ff, 70 C, 0.81 V, high R and C | tt, 27 C, 0.81 V |
+|---|---|---|---|---|
+| settle_us | at most 50 us | 39.18 | 38.48 | 38.78 |
+| ib_na | | 62.64 | 44.09 | 49.95 |
+| ib_ratio | within 10% of 1 | 0.9994 | 0.9977 | 0.9990 |
+
+The bias starts within the limit at every crossing, with 11 us to spare. I_b follows rhigh the other way from the corners here: low R at ss and 0 C gives 1.25 times the typical current, and high R at ff and 70 C gives 0.88 times. The bias_step bench was not run at the crossings. Inside the whole channel the bias does not hold within 30 us at any crossing (see the channel note), as at tt and ss_cold.
+
 ## Design failures met
 
 The irefp sink without a cascode ran 11% high, because the l = 40 um NMOS has an Early voltage near 4 V at 10 nA. A replica cascode diode now sets the sink's drain.

@@ -135,18 +135,26 @@ gives 36.6, 42.6 and 28.7 us at tt, ss_cold and ff_hot (bias note, commit 1f3020
 belongs in the bias and is open. Without the bias, the latest parts are the OTA at ss_cold (29.2
 us) and the CM at ff_hot (31 us), which follows pstarve.
 
-Hand runs of the same deck at the crossings of the specification's ranges, outside CI (a copy of
-tools/sim that adds them, commit 2817d3a, schematic), all ran whole:
+### Crossings
 
-| Crossing | settle_ota_us | settle_cm_us | settle_vcm_us | settle_comp_us | settle_bias_us | cm_v, final | CPU, s |
-|---|---|---|---|---|---|---|---|
-| ss, 0 C, 0.81 V, low R and C | 25.55 | 21 | 13 | 19.50 | 1000 | 0.4046 | 172 |
-| ff, 70 C, 0.81 V, high R and C | 24.62 | 1000 (3.3 mV drift) | 9 | 13.50 | 1000 | 0.3872 | 149 |
-| tt, 27 C, 0.81 V | 25.63 | 21 | 9 | 17.50 | 1000 | 0.4023 | 166 |
+channel_startup was run at the three crossings of the specification's ranges by `make crossings` at commit e33bce7, on the schematic, outside CI. Its row is the project's own (at most 30 us). Every run went to 60 us without a stall, and each took 118 to 146 s of CPU.
 
-The bias is late at every crossing too. At ff, 70 C and 0.81 V the output CM ends 18 mV below
-vdd/2 and still rises by 3.3 mV over the last 10 us, the crossing where cmfb's PMOS side is weakest
-(cmfb note).
+| Figure | Limit | ss, 0 C, 0.81 V, low R and C | ff, 70 C, 0.81 V, high R and C | tt, 27 C, 0.81 V |
+|---|---|---|---|---|
+| settle_us | at most 30 us | 1000 | 1000 | 1000 |
+| settle_ota_us | | 26.98 | 24.62 | 25.63 |
+| fosc_mhz at the end | | 1.34 | 1.16 | 1.70 |
+| settle_comp_us | | 21.50 | 13.50 | 17.50 |
+| valid_instants (of 29) | | 18 | 22 | 20 |
+| settle_bias_us | | 1000 | 1000 | 1000 |
+| rb_v, final | | 0.4988 | 0.4975 | 0.4978 |
+| settle_cm_us | | 23 | 1000 | 21 |
+| cm_v, final | | 0.4045 | 0.3872 | 0.4023 |
+| cm_drift_mv | | +1.00 | +3.28 | +1.11 |
+| settle_vcm_us | | 13 | 9 | 9 |
+| vcm_v, final | | 0.4049 | 0.4050 | 0.4050 |
+
+The row is missed at every crossing, as at tt and ss_cold, because the bias never holds within its 10 mV band (the 1000 of settle_bias_us). The OTA, the comparator and vcm hold within 27 us everywhere. At ff, 70 C and 0.81 V the output CM also fails: it ends 18 mV below vdd/2 and still rises by 3.3 mV over the last 10 us. That is the crossing where cmfb's sources are weakest (cmfb note), and cm_settle shows the same slow rise there. At ff and tt the figures repeat the hand runs of commit 2817d3a, made before fiota and cmfb were drawn in xschem. At ss with low R and C the CM and the comparator now hold one clock period later (23 and 21.5 us against 21 and 19.5 us) and the OTA 1.4 us later (26.98 against 25.55 us). A likely cause is that the drawn schematics list the devices in another order, which moves the time points, so that a level averaged per clock period crosses its band one period later. This was not checked.
 
 ## Simulation time
 

@@ -109,15 +109,19 @@ The overshoot at tt is 0.94% here against 0.90% in run A, which predates the res
 
 ### Crossings
 
-Hand runs outside CI, on the schematic at commit 532f541, with a copy of tools/sim that adds the three crossings of the specification's ranges:
+cmfb_loop and cm_settle were run at the three crossings of the specification's ranges by `make crossings` at commit e33bce7, on the schematic, outside CI. cm_settle's row is the project's own (within ±30 mV). cmfb_loop has no row.
 
-| Crossing | gcm per side, uS | phase margin, degrees | sink, source at 50 mV, nA | cm_settle cm_err_mv | cm_move_mv |
-|---|---|---|---|---|---|
-| ss, 0 C, 0.81 V, low R and C | 3.12 | 78.3 | 190, 201 | +0.7 | +0.4 |
-| ff, 70 C, 0.81 V, high R and C | 0.93 | 83.2 | 68, 65 | -24.6 | -20.0 |
-| tt, 27 C, 0.81 V | 2.46 | 78.6 | 141, 155 | -2.8 | -1.8 |
+| Figure | Limit | ss, 0 C, 0.81 V, low R and C | ff, 70 C, 0.81 V, high R and C | tt, 27 C, 0.81 V |
+|---|---|---|---|---|
+| cm_settle cm_err_mv | within ±30 mV | +0.6 | -23.7 | -2.9 |
+| cm_settle cm_move_mv | | -0.5 | -19.5 | -1.9 |
+| cm_settle cm_static_mv, cm_select_mv, cm_transfer_mv | | +0.2, +0.6, -0.3 | -4.1, +2.0, -23.7 | -1.1, +0.2, -2.9 |
+| cmfb_loop gcm per side, uS | | 3.12 | 0.93 | 2.46 |
+| cmfb_loop phase margin, degrees | | 78.3 | 83.2 | 78.6 |
+| cmfb_loop sink, source at 50 mV, nA per side | | 190, 202 | 68, 65 | 141, 155 |
+| cmfb_loop supply current (operating point), nA | | 94.1 | 80.0 | 81.7 |
 
-The ff crossing meets the 30 mV of the cm_settle row, but with little margin. After the transfer the CM is still 20 mV from where it sat before the steps, because of the weak PMOS side described above.
+The ff crossing meets the cm_settle row with 6.3 mV to spare, and these figures are within 1 mV of the hand runs of commit 532f541. A hand copy of cm_settle that writes the CM and the column (tools/sim at ff, 70 C, 0.81 V, commit e33bce7) shows what the margin is made of. After row select the CM rises to +42 mV and the sinks bring it back to +3 mV by the end of the reset. After the transfer it falls to -37 mV at 45 us and climbs back at only about 0.6 mV/us, to -28.7 mV at 60 us and -24 mV at the end of the reset, still moving. With CL and Cint (about 8 pF a side) that rate is a net source current near 5 nA a side. The weak PMOS side described under Open issues is the cause. The conversion would therefore start with the CM still rising by about 1 mV a cycle, which is the case that the cm_settle row was written against. The sources should be made as strong as the sinks at this crossing.
 
 ## Open issues
 

@@ -38,6 +38,21 @@ Figures are from the schematic with estimated wire loads, testbench comp_char, h
 
 At tt the comparator takes 34 nW. With the reset drivers and middle-node level of intcap (24.9 nA at tt, testbench intcap_char) the total is 56 nW, within the 100 nW budget. Noise is not simulated (ngspice's transient is noiseless). A hand estimate (kT/C on fp and fn divided by the first-stage gain of about 10) gives a few hundred microvolts rms at the input. It has not been confirmed by a noise analysis.
 
+## Crossings
+
+comp_char was run at the three crossings of the specification's ranges by `make crossings` at commit e33bce7, on the schematic, outside CI. No sign-off row holds it. The comparator must resolve every input of the sequence and bring its latch to a full level at the sampler edge.
+
+| Figure | Limit | ss, 0 C, 0.81 V, low R and C | ff, 70 C, 0.81 V, high R and C | tt, 27 C, 0.81 V |
+|---|---|---|---|---|
+| resolve_ok | 1 | 1 | 1 | 1 |
+| zero_full_level | 1 | 1 | 1 | 1 |
+| tdec_ns | | 14.4 | 1.22 | 2.68 |
+| tdec_zero_ns | | 10.4 | 1.15 | 2.51 |
+| tsample_ns | | 45.7 | 54.2 | 39.7 |
+| icomp_na | | 28.2 | 58.3 | 31.6 |
+
+The comparator works at every crossing. The slowest decision, 14.4 ns at ss with low R and C, is still far inside the sampler's 40 to 54 ns. Note that this bench starves the comparator from fixed 20 nA sources, so the crossings move process, temperature and supply here but not the bias current, which follows rhigh (1.25 times typical at ss with low R, 0.88 times at ff with high R). In the whole channel's start-up bench, which has the real bias, the comparator resolves at every edge from 21.5 us at the latest (channel note).
+
 ## Design failures met
 
 The first delay line starved both stages at 20 nA and put the sampler edge 92 ns after the clk edge at tt. The NMOS stage was widened to twice the reference (40 nA) and the PMOS stage to 1.5 times (30 nA), which gives 45 ns.

@@ -93,6 +93,41 @@ The bench fiota_gm holds both outputs at 0.45 V and steps the differential input
 
 The small-signal G is 4.4 uS, it falls to 3.6 uS at 20 mV and to 1.9 uS at 60 mV, and the stage cannot give much more than 120 nA on average: the skew of the input stage saturates at a fraction of the oscillation period, so the average is well below I_on. Every current that the integrator asks for must stay well inside this curve, or the summing-node error no longer averages to zero over a phase and the transfer compresses (see the channel note).
 
+## Crossings
+
+ota_step was run at the three crossings of the specification's ranges by `make crossings` at commit e33bce7, on the schematic, outside CI. Its row is the specification's overshoot limit.
+
+| Figure | Limit | ss, 0 C, 0.81 V, low R and C | ff, 70 C, 0.81 V, high R and C | tt, 27 C, 0.81 V |
+|---|---|---|---|---|
+| overshoot_pct, worst of three CMs | at most 30% | 7.93 | 2.10 | 0.26 |
+| overshoot_pct at the low, middle and high CM | | 0.22, 7.93, 0.26 | 0.32, 0.19, 2.10 | 0.23, 0.26, 0.15 |
+| step_mv at the same CMs (the bench needs 47.5 to 52.5) | | 49.51, 49.87, 49.55 | 49.66, 49.82, 47.50 | 49.86, 49.89, 49.85 |
+| input CM of the three cases, V | | 0.295, 0.405, 0.595 | 0.280, 0.389, 0.578 | 0.293, 0.403, 0.593 |
+
+The row holds at every crossing, but the ff crossing is not sound. There the follower at the high CM reached 47.503 mV, 3 uV inside the bench's 5% settling test, and at higher CMs it fails that test.
+
+At ss with low R and C the middle case overshoots by 7.9%. Its waveform (a hand copy of the deck that writes the outputs, tools/sim at the same crossing and commit) is a clean step: 63% at 0.67 us, a peak of 53.8 mV 1.1 us after the edge, and 49.9 mV from 2 us on, with the falling edge the mirror image. The low R and C and the bias at 1.25 times typical make the stage faster than anywhere else, and the 4 mV excess is one output pulse, inside the I_on·t_d/CL bound of the sizing.
+
+At ff, 70 C and 0.81 V the follower slows down as the input CM rises. Hand copies of the deck at that crossing and commit, with the two other followers moved to higher CMs, gave:
+
+| Input CM, V | 0.389 | 0.578 | 0.604 | 0.629 |
+|---|---|---|---|---|
+| step_mv (average 15 to 20 us after the edge) | 49.8 | 47.3 to 47.7 | 44.7 | 42.4 |
+| overshoot_pct | 0.19 | 1.76 to 2.10 | 1000 | 1000 |
+
+The output reaches 63% of the step 4.2 to 5.0 us after the edge at 0.578 V, 7.0 us at 0.604 V and 8.7 us at 0.629 V, against 1.5 us at 0.389 V, and it is still rising when the bench reads it. Hand copies of fiota_gm (20 nA stand-ins replaced by 17.6 nA, the starve current of the bias at this crossing, and the outputs at vdd/2) give the average output current in nA at 10 mV and 60 mV of differential input:
+
+| Case | CM 0.40 V | CM 0.50 V | CM 0.60 V |
+|---|---|---|---|
+| ff, 70 C, 0.81 V, high R and C | 13.5, 69.7 | 9.2, 48.4 | 4.4, 27.7 |
+| same, starve at 20 nA / 29.4 nA | | | 5.1, 32.4 / 8.4, 53.7 |
+| ff_hot (0.99 V), starve at 17.6 nA | | | 5.8, 29.7 |
+| tt, 27 C, 0.81 V, starve at 17.6 nA | | | 25.3, 94.9 |
+
+So at ff and 70 C the stage loses most of its G at a high input CM whatever the supply, and its current scales with the starve current. ff_hot probably passes because rhigh is low there and the bias starves the stage at 1.47 times typical. At this crossing rhigh is high and the bias gives 0.88 times. The integrator at this crossing runs its summing nodes near (col + vref)/2 = 0.62 V at the reset level (pixel note), where the stage gives under 30 nA at 60 mV against the 50 nA of the sizing rule above. We expect the transfer to compress at the reset level there, but no channel frame was run at the crossings to show it. The ota_step bench does not see this case, because its high CM is 0.19 V above vdd/2 and so falls with the supply, while the column reset level rises at ff with high R.
+
+The cause inside the input stage was not pinned down. At a 0.578 V input CM, x1 and x2 split only in the upper part of their ramp (a skew of under 5 ns at 0.2 to 0.3 V, against 20 to 70 ns at a 0.389 V CM in the same run), and tp tops out at 0.68 V. That points at the input NMOS, whose gates then sit well above threshold and tie x1 and x2 through the floating tn while the stage charges, but this is not confirmed. No circuit was changed.
+
 ## Open issues
 
 The decision delay at tt (123 ns, falling x) is above the 100 ns that the plan gives the decision path, and I_on·t_d/CL is 7.9 mV against the 7.5 mV sizing target. The overshoot itself stays below 1% at every corner, so CL was left at 4.06 pF.
@@ -110,3 +145,5 @@ With the output CM back near vdd/2 at ff_hot, the follower still failed there at
 The first run at ss_cold lost the differential step at an input CM of 0.25 and 0.35 V. The input NMOS could no longer pull tn down far enough to pass the discharge tail, so the stage stopped oscillating. The NMOS keep-alive devices, mirror images of the PMOS ones, fixed it.
 
 When fiota was first drawn in xschem, its internal nodes had no labels. xschem named them net1 to net26, and the wire-load capacitors, whose labels (tailp, s1p1 and so on) then matched no device pin, sat on nets of their own. The sorted device lines of the new netlist differed from the typed one, which caught it before anything was simulated. Every internal node now carries a label, and the schematic tests fail on an unnamed net or on a net with a single terminal.
+
+At the crossing of ff, 70 C and 0.81 V with high R and C, the follower slows down above an input CM of about 0.57 V and fails the ota_step settling test from 0.60 V on, while the integrator's summing nodes reach about 0.62 V there at the reset level (see Crossings). The stage's G and its average current fall with the input CM at ff and 70 C at either supply, and the bias at this crossing starves it at 0.88 times typical. The cause inside the input stage is not confirmed, and the failure is not fixed.

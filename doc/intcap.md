@@ -51,13 +51,21 @@ vcm from a supply ramp is covered by the channel's start-up bench (see the chann
 
 ### Crossings
 
-Hand runs of intcap_char outside CI, on the schematic at commit df8c56e, with a copy of tools/sim that adds the crossings of the specification's ranges. The previous generator's figures come from the same copy on the netlist and bench of commit 57d1206.
+intcap_char was run at the three crossings of the specification's ranges by `make crossings` at commit e33bce7, on the schematic, outside CI. No sign-off row holds it. R_on times Cint of at most 0.3 us is its one limit, and the leakage is a line of the error budget.
 
-| Crossing | ron_kohm | leak_pa | leak_diff_pa | ireset_na | vcm_v | vcm_sweep_high_v | vcm_5us_v | previous: leak_pa, leak_diff_pa, vcm_v |
-|---|---|---|---|---|---|---|---|---|
-| ss, 0 C, 0.81 V, low R and C | 55.9 | 1.06 | 0.39 | 0.21 | 0.405 | 0.406 | 0.398 | 1.03, 0.31, 0.431 |
-| ff, 70 C, 0.81 V, high R and C | 0.86 | 1810 | 707 | 6.2 | 0.408 | 0.556 | 0.400 | 715, 440, 0.379 |
-| tt, 27 C, 0.81 V | 4.37 | 67 | 26 | 1.49 | 0.405 | 0.420 | 0.384 | 49, 19, 0.446 |
+| Figure | Limit | ss, 0 C, 0.81 V, low R and C | ff, 70 C, 0.81 V, high R and C | tt, 27 C, 0.81 V |
+|---|---|---|---|---|
+| ron_kohm | | 55.9 | 0.86 | 4.37 |
+| ron_cint_us (nominal 4 pF) | at most 0.3 us | 0.22 | 0.003 | 0.017 |
+| leak_pa | | 1.06 | 1811 | 67 |
+| leak_diff_pa, summing nodes 50 mV apart | | 0.39 | 707 | 26 |
+| ireset_na | | 0.21 | 6.2 | 1.49 |
+| idrv_na | | 5.3 | 14.2 | 7.0 |
+| vcm_v, before the pulse | | 0.405 | 0.408 | 0.405 |
+| vcm_sweep_high_v | | 0.406 | 0.556 | 0.420 |
+| vcm_2us_v, vcm_5us_v, after the release | | 0.397, 0.398 | 0.370, 0.400 | 0.361, 0.384 |
+
+These repeat the hand runs of commit df8c56e to the last digit shown, since the cell is unchanged. Two hand copies of the bench at the ff crossing (tools/sim, commit e33bce7) put the summing nodes 5 mV apart and then together, and give leak_diff_pa of 66 and 0.01 pA, with the worst single node at 954 and 886 pA. So the differential part scales with the difference of the summing nodes, about 13 pA per mV at the top of the sweep, and the outputs' ±0.1 V state adds nothing to it. In the channel that difference is the OTA's error of a few millivolts, which makes a few tens of picoamperes against 2 I_D of about 22 nA at this crossing.
 
 The ff crossing at 0.81 V is where the summing-node gates leak most. Their outer PMOS is turned off by a gate at vdd, only 0.145 V above a summing node at 0.665 V, and its well on the middle node lies below its source, which forward-biases its body. The leakage grows two to three times for every 50 mV of summing-node common mode near the top of the sweep, and at the usual reset levels (summing nodes at 0.54 to 0.59 V) it is 0.3 to 0.9 nA. It lifts vcm from 0.405 V to 0.556 V at the top of the sweep. With the previous generator, whose output impedance was far higher, the middle node floated up to 0.632 V there, closer to the summing nodes, and leaked less (the bench of commit 57d1206 with vcm added to its sweep print, same crossing). Most of this current is common mode, which Rin supplies from col and vref. The differential part is what reaches the code, and it scales with the few millivolts between the summing nodes in operation. This crossing is open. Holding the summing-side middle node above vdd/2, or turning the outer PMOS off from a gate above vdd, which would need vddd in the cell, would remove most of it. Neither is done.
 

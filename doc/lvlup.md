@@ -23,3 +23,16 @@ Figures are from the schematic with estimated wire loads, testbench lvlup_char, 
 | plvl_nw | 6.6 | 5.4 | 11.0 |
 
 The budget of 20 nW at tt is met with the worst-case activity.
+
+## Crossings
+
+lvlup_char was run at the three crossings of the specification's ranges by `make crossings` at commit e33bce7, on the schematic, outside CI. No sign-off row holds it.
+
+| Figure | ss, 0 C, 0.81 V, low R and C | ff, 70 C, 0.81 V, high R and C | tt, 27 C, 0.81 V |
+|---|---|---|---|
+| tlvl_ns | 1.06 | 0.64 | 0.81 |
+| ilvl_na | 5.15 | 6.91 | 5.01 |
+| plvl_nw | 5.42 | 7.19 | 5.26 |
+
+The shifter switches at every crossing within about a nanosecond, and vddd is 1.08 V at all three.
+

@@ -29,10 +29,20 @@ The pixel_dc bench runs the pixel with the colload, bias, rarray and DAC cells, 
 | tt | 0.700 | 0.833 | 0.369 |
 | ss_cold | 0.697 | 0.837 | 0.364 |
 | ff_hot | 0.682 | 0.818 | 0.354 |
-| ss, 0 C, res_bcs, 0.81 V | 0.649 | 0.827 | 0.317 |
-| ff, 70 C, res_wcs, 0.81 V, vddd 1.08 V | 0.745 | 0.832 | 0.413 |
 
-The worst margin to the 0.615 V to 0.785 V window is 34 mV (ss with low R). The gain is below 1 because of body effect, and it is taken out by referring the codes to the column voltage.
+The gain is below 1 because of body effect, and it is taken out by referring the codes to the column voltage.
+
+## Crossings
+
+pixel_dc was run at the three crossings of the specification's ranges by `make crossings` at commit e33bce7, on the schematic, outside CI. No sign-off row holds pixel_dc, so the reset level is judged against the window given under Sizing.
+
+| Figure | Limit | ss, 0 C, 0.81 V, low R and C | ff, 70 C, 0.81 V, high R and C | tt, 27 C, 0.81 V |
+|---|---|---|---|---|
+| vreset_v | 0.615 to 0.785 V | 0.649 | 0.746 | 0.702 |
+| sf_gain | | 0.846 | 0.850 | 0.850 |
+| Column at fd = 0.8 V, V | | 0.312 | 0.411 | 0.365 |
+
+The reset level stays inside the window at every crossing. The smallest margins are 34 mV at ss with low R, where the column load sinks the most current, and 39 mV at ff with high R. `tools/sim bench/pixel_dc.sp tt` at the same commit gives 0.702 V and a gain of 0.852, so the gains of the table under Measured figures (0.818 to 0.837) come from an earlier state of the bench or cells and were not rerun at the three corners.
 
 ## Noise estimate
 
