@@ -104,16 +104,16 @@ ota_step was run at the three crossings of the specification's ranges by `make c
 | step_mv at the same CMs (the bench needs 47.5 to 52.5) | | 49.51, 49.87, 49.55 | 49.66, 49.82, 47.50 | 49.86, 49.89, 49.85 |
 | input CM of the three cases, V | | 0.295, 0.405, 0.595 | 0.280, 0.389, 0.578 | 0.293, 0.403, 0.593 |
 
-The row holds at every crossing, but the ff crossing is not sound. There the follower at the high CM reached 47.503 mV, 3 uV inside the bench's 5% settling test, and at higher CMs it fails that test.
+The row holds at every crossing, but the ff crossing is not sound. There the follower at the high CM reached 47.503 mV, 3 uV inside the bench's 5% settling test. The same case read 47.26 mV and failed the test in a hand run that put the other two followers at higher CMs, and from 0.60 V on it fails every time.
 
-At ss with low R and C the middle case overshoots by 7.9%. Its waveform (a hand copy of the deck that writes the outputs, tools/sim at the same crossing and commit) is a clean step: 63% at 0.67 us, a peak of 53.8 mV 1.1 us after the edge, and 49.9 mV from 2 us on, with the falling edge the mirror image. The low R and C and the bias at 1.25 times typical make the stage faster than anywhere else, and the 4 mV excess is one output pulse, inside the I_on·t_d/CL bound of the sizing.
+At ss with low R and C the middle case overshoots by 7.9%. Its waveform (a hand copy of the deck that writes the outputs, tools/sim at the same crossing and commit) is a clean step: 63% at 0.67 us, a peak of 53.8 mV 1.1 us after the edge, and 49.9 mV from 2 us on, with the falling edge the mirror image. The low R and C and the bias at 1.25 times typical make the stage faster than anywhere else, and the 3.9 mV excess stays inside the 7.5 mV of I_on·t_d/CL that CL was sized for.
 
 At ff, 70 C and 0.81 V the follower slows down as the input CM rises. Hand copies of the deck at that crossing and commit, with the two other followers moved to higher CMs, gave:
 
 | Input CM, V | 0.389 | 0.578 | 0.604 | 0.629 |
 |---|---|---|---|---|
-| step_mv (average 15 to 20 us after the edge) | 49.8 | 47.3 to 47.7 | 44.7 | 42.4 |
-| overshoot_pct | 0.19 | 1.76 to 2.10 | 1000 | 1000 |
+| step_mv (average 15 to 20 us after the edge) | 49.8 | 47.26 to 47.72 | 44.7 | 42.4 |
+| overshoot_pct | 0.19 | 1.76, 2.10, or 1000 at 47.26 mV | 1000 | 1000 |
 
 The output reaches 63% of the step 4.2 to 5.0 us after the edge at 0.578 V, 7.0 us at 0.604 V and 8.7 us at 0.629 V, against 1.5 us at 0.389 V, and it is still rising when the bench reads it. Hand copies of fiota_gm (20 nA stand-ins replaced by 17.6 nA, the starve current of the bias at this crossing, and the outputs at vdd/2) give the average output current in nA at 10 mV and 60 mV of differential input:
 
@@ -124,7 +124,7 @@ The output reaches 63% of the step 4.2 to 5.0 us after the edge at 0.578 V, 7.0 
 | ff_hot (0.99 V), starve at 17.6 nA | | | 5.8, 29.7 |
 | tt, 27 C, 0.81 V, starve at 17.6 nA | | | 25.3, 94.9 |
 
-So at ff and 70 C the stage loses most of its G at a high input CM whatever the supply, and its current scales with the starve current. ff_hot probably passes because rhigh is low there and the bias starves the stage at 1.47 times typical. At this crossing rhigh is high and the bias gives 0.88 times. The integrator at this crossing runs its summing nodes near (col + vref)/2 = 0.62 V at the reset level (pixel note), where the stage gives under 30 nA at 60 mV against the 50 nA of the sizing rule above. We expect the transfer to compress at the reset level there, but no channel frame was run at the crossings to show it. The ota_step bench does not see this case, because its high CM is 0.19 V above vdd/2 and so falls with the supply, while the column reset level rises at ff with high R.
+So at ff and 70 C the stage loses most of its G at a high input CM whatever the supply, and its current grows with the starve current. ff_hot probably passes because rhigh is low there and the bias starves the stage at 1.47 times typical. At this crossing rhigh is high and the bias gives 0.88 times. The integrator at this crossing runs its summing nodes near (col + vref)/2 = 0.62 V at the reset level (pixel note), where the stage gives under 30 nA at 60 mV against the 50 nA of the sizing rule above. We expect the transfer to compress at the reset level there, but no channel frame was run at the crossings to show it. The ota_step bench does not see this case, because its high CM is 0.19 V above vdd/2 and so falls with the supply, while the column reset level rises at ff with high R.
 
 The cause inside the input stage was not pinned down. At a 0.578 V input CM, x1 and x2 split only in the upper part of their ramp (a skew of under 5 ns at 0.2 to 0.3 V, against 20 to 70 ns at a 0.389 V CM in the same run), and tp tops out at 0.68 V. That points at the input NMOS, whose gates then sit well above threshold and tie x1 and x2 through the floating tn while the stage charges, but this is not confirmed. No circuit was changed.
 

@@ -65,7 +65,7 @@ intcap_char was run at the three crossings of the specification's ranges by `mak
 | vcm_sweep_high_v | | 0.406 | 0.556 | 0.420 |
 | vcm_2us_v, vcm_5us_v, after the release | | 0.397, 0.398 | 0.370, 0.400 | 0.361, 0.384 |
 
-These repeat the hand runs of commit df8c56e to the last digit shown, since the cell is unchanged. Two hand copies of the bench at the ff crossing (tools/sim, commit e33bce7) put the summing nodes 5 mV apart and then together, and give leak_diff_pa of 66 and 0.01 pA, with the worst single node at 954 and 886 pA. So the differential part scales with the difference of the summing nodes, about 13 pA per mV at the top of the sweep, and the outputs' ±0.1 V state adds nothing to it. In the channel that difference is the OTA's error of a few millivolts, which makes a few tens of picoamperes against 2 I_D of about 22 nA at this crossing.
+These repeat the hand runs of commit df8c56e to the last digit shown, since the cell is unchanged. Two hand copies of the bench at the ff crossing (tools/sim, commit e33bce7) put the summing nodes 5 mV apart and then together, and give leak_diff_pa of 66 and 0.01 pA, with the worst single node at 954 and 886 pA. So the differential part scales with the difference of the summing nodes, about 13 pA per mV at the top of the sweep, and the outputs' ±0.1 V state adds nothing to it. In the channel that difference is the OTA's error of a few millivolts, which makes a few tens of picoamperes against 2 I_D of about 22 nA at this crossing. The OTA's error may well be larger there, because its G falls at the summing nodes' CM of this crossing (fiota note).
 
 The ff crossing at 0.81 V is where the summing-node gates leak most. Their outer PMOS is turned off by a gate at vdd, only 0.145 V above a summing node at 0.665 V, and its well on the middle node lies below its source, which forward-biases its body. The leakage grows two to three times for every 50 mV of summing-node common mode near the top of the sweep, and at the usual reset levels (summing nodes at 0.54 to 0.59 V) it is 0.3 to 0.9 nA. It lifts vcm from 0.405 V to 0.556 V at the top of the sweep. With the previous generator, whose output impedance was far higher, the middle node floated up to 0.632 V there, closer to the summing nodes, and leaked less (the bench of commit 57d1206 with vcm added to its sweep print, same crossing). Most of this current is common mode, which Rin supplies from col and vref. The differential part is what reaches the code, and it scales with the few millivolts between the summing nodes in operation. This crossing is open. Holding the summing-side middle node above vdd/2, or turning the outer PMOS off from a gate above vdd, which would need vddd in the cell, would remove most of it. Neither is done.
 
