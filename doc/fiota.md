@@ -126,7 +126,9 @@ The output reaches 63% of the step 4.2 to 5.0 us after the edge at 0.578 V, 7.0 
 
 So at ff and 70 C the stage loses most of its G at a high input CM whatever the supply, and its current grows with the starve current. ff_hot probably passes because rhigh is low there and the bias starves the stage at 1.47 times typical. At this crossing rhigh is high and the bias gives 0.88 times. The integrator at this crossing runs its summing nodes near (col + vref)/2 = 0.62 V at the reset level (pixel note), where the stage gives under 30 nA at 60 mV against the 50 nA of the sizing rule above. We expect the transfer to compress at the reset level there, but no channel frame was run at the crossings to show it. The ota_step bench does not see this case, because its high CM is 0.19 V above vdd/2 and so falls with the supply, while the column reset level rises at ff with high R.
 
-The cause inside the input stage was not pinned down. At a 0.578 V input CM, x1 and x2 split only in the upper part of their ramp (a skew of under 5 ns at 0.2 to 0.3 V, against 20 to 70 ns at a 0.389 V CM in the same run), and tp tops out at 0.68 V. That points at the input NMOS, whose gates then sit well above threshold and tie x1 and x2 through the floating tn while the stage charges, but this is not confirmed. No circuit was changed.
+The cause lies in the input NMOS. A third hand copy of the deck at the same crossing and commit put zero-volt probes in the sources of the input devices of a copy of the cell (the cell itself was not changed). At a 0.578 V input CM the gates of Minn1 and Minn2 sit 0.35 to 0.4 V above x at the start of the charge phase, so the two devices stay on while tn floats. tn then follows x1 and x2 to within 5 mV up to about 0.39 V, and the two devices carry currents of opposite sign (-2.4 and +5.9 nA at the worst), a path from one x node to the other through tn, against 10 to 19 nA of charge in the input PMOS. This takes away the skew where it should build up: x1 and x2 are less than 5 ns apart at 0.2 to 0.3 V, against 20 to 70 ns at a 0.389 V CM in the same run, where tn falls behind x from 0.23 V on and the input NMOS carry under 2 nA, falling to 0.1 nA. At ff and 70 C the NMOS threshold is lowest, which is why the crossing shows it first. The same path probably exists at ff_hot (fiota_gm gives much the same currents there at the same starve current), where the larger starve current covers it.
+
+Three mends are open, none tried. The top of the summing-node range could be brought down at ff with high R, where the pixel's reset level is highest. tn could be kept from following x during the charge phase, for example by a weak device that holds it near the discharge tail's level. Or the input NMOS could be made weaker against the PMOS, which must keep their own margin at ss_cold (see Design failures met). No circuit was changed.
 
 ## Open issues
 
@@ -146,4 +148,4 @@ The first run at ss_cold lost the differential step at an input CM of 0.25 and 0
 
 When fiota was first drawn in xschem, its internal nodes had no labels. xschem named them net1 to net26, and the wire-load capacitors, whose labels (tailp, s1p1 and so on) then matched no device pin, sat on nets of their own. The sorted device lines of the new netlist differed from the typed one, which caught it before anything was simulated. Every internal node now carries a label, and the schematic tests fail on an unnamed net or on a net with a single terminal.
 
-At the crossing of ff, 70 C and 0.81 V with high R and C, the follower slows down above an input CM of about 0.57 V and fails the ota_step settling test from 0.60 V on, while the integrator's summing nodes reach about 0.62 V there at the reset level (see Crossings). The stage's G and its average current fall with the input CM at ff and 70 C at either supply, and the bias at this crossing starves it at 0.88 times typical. The cause inside the input stage is not confirmed, and the failure is not fixed.
+At the crossing of ff, 70 C and 0.81 V with high R and C, the follower slows down above an input CM of about 0.57 V and fails the ota_step settling test from 0.60 V on, while the integrator's summing nodes reach about 0.62 V there at the reset level (see Crossings). The stage's G and its average current fall with the input CM at ff and 70 C at either supply, and the bias at this crossing starves it at 0.88 times typical. The input NMOS stay on at that CM and tie x1 and x2 through the floating tn while the stage charges, and the failure is not fixed.
