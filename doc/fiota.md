@@ -130,6 +130,16 @@ The cause lies in the input NMOS. A third hand copy of the deck at the same cros
 
 Three mends are open, none tried. The top of the summing-node range could be brought down at ff with high R, where the pixel's reset level is highest. tn could be kept from following x during the charge phase, for example by a weak device that holds it near the discharge tail's level. Or the input NMOS could be made weaker against the PMOS, which must keep their own margin at ss_cold (see Design failures met). No circuit was changed.
 
+The second mend was tried once in a copy of the cell inside the fiota_gm hand decks above: a sink on tn of the keep-alive size (w = 0.25 um, l = 5 um on nstarve, about 10 nA at typical), so that tn is held down while q is low and the input NMOS act as a pair into it instead of a path between the x nodes. The average output current in nA at 10 mV and 60 mV rose as follows (tools/sim, commit ce5251b, starve stand-ins at 17.6 nA):
+
+| Case | cell as drawn | with the tn sink |
+|---|---|---|
+| ff, 70 C, 0.81 V, high R and C, CM 0.60 V | 4.4, 27.7 | 13.7, 97.2 |
+| ff, 70 C, 0.81 V, high R and C, CM 0.40 V | 13.5, 69.7 | 31.0, 105.0 |
+| ss_cold, CM 0.40 V | 32.9, 152.4 | 41.8, 165.9 |
+
+This is a static transfer with ideal starve sources and nothing more. The follower, the supply current, the low input CMs at ss_cold and the other corners were not run with the sink.
+
 ## Open issues
 
 The decision delay at tt (123 ns, falling x) is above the 100 ns that the plan gives the decision path, and I_on·t_d/CL is 7.9 mV against the 7.5 mV sizing target. The overshoot itself stays below 1% at every corner, so CL was left at 4.06 pF.
