@@ -137,8 +137,9 @@ The second mend was tried once in a copy of the cell inside the fiota_gm hand de
 | ff, 70 C, 0.81 V, high R and C, CM 0.60 V | 4.4, 27.7 | 13.7, 97.2 |
 | ff, 70 C, 0.81 V, high R and C, CM 0.40 V | 13.5, 69.7 | 31.0, 105.0 |
 | ss_cold, CM 0.40 V | 32.9, 152.4 | 41.8, 165.9 |
+| ss_cold, CM 0.30 V | 11.5, 76.0 | 13.1, 86.5 |
 
-This is a static transfer with ideal starve sources and nothing more. The follower, the supply current, the low input CMs at ss_cold and the other corners were not run with the sink.
+This is a static transfer with ideal starve sources and nothing more. The follower, the supply current, the remaining corners and the crossings other than ff were not run with the sink.
 
 ## Open issues
 
