@@ -4,20 +4,27 @@ K {}
 V {}
 S {}
 E {}
-P 4 5 0 -580 1720 -580 1720 580 0 580 0 -580 {}
-T {dac: one-bit cascoded current-steering DAC, I_D = 12.5 nA a side} 40 -570 0 0 0.4 0.4 {}
+P 4 5 0 -1000 1720 -1000 1720 980 0 980 0 -1000 {}
+T {dac: one-bit cascoded current-steering DAC, I_D = 12.5 nA a side} 40 -990 0 0 0.4 0.4 {}
 T {PMOS reference on vddh,
-self-cascoded diode sunk by irefp} 40 -470 0 0 0.3 0.3 {}
-T {PMOS unit and steering} 560 -470 0 0 0.3 0.3 {}
-T {level shifter to vddh} 820 -470 0 0 0.3 0.3 {}
-T {NMOS reference on irefn} 40 520 0 0 0.3 0.3 {}
-T {NMOS unit and steering} 560 520 0 0 0.3 0.3 {}
+self-cascoded diode sunk by irefp} 40 -960 0 0 0.3 0.3 {}
+T {PMOS unit and steering} 560 -960 0 0 0.3 0.3 {}
+T {level shifter to vddh} 820 -960 0 0 0.3 0.3 {}
+T {NMOS reference on irefn} 40 940 0 0 0.3 0.3 {}
+T {NMOS unit and steering} 560 940 0 0 0.3 0.3 {}
 T {NMOS switch drivers on vdd} 820 60 0 0 0.3 0.3 {}
 T {wire-load estimates} 1160 300 0 0 0.3 0.3 {}
+T {Ru for the reference and 4 Ru/5 for the unit,
+0.1 V of degeneration: vddh leaves room for it
+with the summing node at 0.64 V} 240 -880 0 0 0.2 0.2 {}
+T {Ru/2 units (1 MOhm), five for the reference and four for
+the unit, so both drop Ru I_b/10. Only 0.05 V:
+nr must stay near 0.24 V for the cascode at a
+0.34 V summing node at ss_cold} 560 830 0 0 0.2 0.2 {}
 T {bottom of the composite,
-L 48u in all, 2.5 nA a copy,
-1 um wide for a 0.5% ratio
-spread} 260 -420 0 0 0.2 0.2 {}
+L 24u in all, 2.5 nA a copy:
+half the first resizing's area
+settles twice as fast} 260 -420 0 0 0.2 0.2 {}
 T {top 5x weaker than
 the bottom} 260 -320 0 0 0.2 0.2 {}
 T {5 copies against the
@@ -29,15 +36,15 @@ copies: it drops the cascode's
 Vgs, so nu sits at nr and the
 mirror sees equal Vds} 260 250 0 0 0.2 0.2 {}
 T {reference 10 nA, 2.5 nA a copy
-at gm/Id 27, 1 um wide against
-the width spread, 80 um2 against Vt} 260 390 0 0 0.2 0.2 {}
+at gm/Id 27, 1 um wide against the
+width spread; 56 um long keeps it
+settled within 0.1% by 125 us} 260 390 0 0 0.2 0.2 {}
 T {cascodes at low current
 density: they shield the unit
 at ff_hot and still pass it at
 0.34 V at ss_cold} 560 250 0 0 0.2 0.2 {}
 T {5 copies against the
-reference's 4, 12.5 nA,
-0.8% ratio spread} 560 390 0 0 0.2 0.2 {}
+reference's 4, 12.5 nA} 560 390 0 0 0.2 0.2 {}
 T {small switches, gate at vdd
 leaves 0.17 V of Vgs at a
 0.64 V summing node} 660 110 0 0 0.2 0.2 {}
@@ -49,14 +56,19 @@ pull-ups at ss_cold} 1040 -200 0 0 0.2 0.2 {}
 T {minimum inverters, the
 switch gates are a few fF} 1080 170 0 0 0.2 0.2 {}
 
-N 60 -500 1100 -500 {lab=vddh}
-N 60 500 1620 500 {lab=vss}
+N 60 -900 1100 -900 {lab=vddh}
+N 60 900 1620 900 {lab=vss}
 N 760 110 1060 110 {lab=vdd}
 
-N 220 -500 220 -410 {lab=vddh}
-N 220 -380 220 -410 {lab=vddh}
+N 220 -900 220 -890 {lab=vddh}
+N 220 -830 220 -810 {lab=pr_r1}
+N 220 -750 220 -730 {lab=pr_r2}
+N 220 -670 220 -650 {lab=pr_r3}
+N 220 -590 220 -570 {lab=pr_r4}
+N 220 -510 220 -410 {lab=pr_src}
+N 220 -380 220 -410 {lab=pr_src}
 N 220 -350 220 -310 {lab=pr}
-N 220 -280 260 -280 {lab=vddh}
+N 220 -280 260 -280 {lab=pr_src}
 N 220 -250 220 -220 {lab=irefp}
 N 60 -220 150 -220 {lab=irefp}
 N 150 -220 220 -220 {lab=irefp}
@@ -70,10 +82,14 @@ N 460 -220 460 -280 {lab=irefp}
 N 460 -280 460 -380 {lab=irefp}
 N 460 -280 480 -280 {lab=irefp}
 N 460 -380 480 -380 {lab=irefp}
-N 520 -500 520 -410 {lab=vddh}
-N 520 -380 520 -410 {lab=vddh}
+N 520 -900 520 -890 {lab=vddh}
+N 520 -830 520 -810 {lab=pu_r1}
+N 520 -750 520 -730 {lab=pu_r2}
+N 520 -670 520 -650 {lab=pu_r3}
+N 520 -590 520 -410 {lab=pu_src}
+N 520 -380 520 -410 {lab=pu_src}
 N 520 -350 520 -310 {lab=pu}
-N 520 -280 560 -280 {lab=vddh}
+N 520 -280 560 -280 {lab=pu_src}
 N 520 -250 520 -200 {lab=po}
 N 420 -200 520 -200 {lab=po}
 N 520 -200 620 -200 {lab=po}
@@ -98,8 +114,12 @@ N 620 180 620 200 {lab=no}
 N 520 200 520 230 {lab=no}
 N 520 260 550 260 {lab=vss}
 N 520 290 520 370 {lab=nu}
-N 520 400 520 430 {lab=vss}
-N 520 430 520 500 {lab=vss}
+N 520 400 550 400 {lab=vss}
+N 520 430 520 460 {lab=nu_src}
+N 520 520 520 540 {lab=nu_r1}
+N 520 600 520 620 {lab=nu_r2}
+N 520 680 520 700 {lab=nu_r3}
+N 520 760 520 900 {lab=vss}
 
 N 60 240 150 240 {lab=irefn}
 N 150 240 220 240 {lab=irefn}
@@ -112,8 +132,13 @@ N 220 350 220 370 {lab=nr}
 N 150 350 220 350 {lab=nr}
 N 150 350 150 400 {lab=nr}
 N 150 400 180 400 {lab=nr}
-N 220 400 220 430 {lab=vss}
-N 220 430 220 500 {lab=vss}
+N 220 400 250 400 {lab=vss}
+N 220 430 220 460 {lab=nr_src}
+N 220 520 220 540 {lab=nr_r1}
+N 220 600 220 620 {lab=nr_r2}
+N 220 680 220 700 {lab=nr_r3}
+N 220 760 220 780 {lab=nr_r4}
+N 220 840 220 900 {lab=vss}
 N 220 240 460 240 {lab=irefn}
 N 460 240 460 260 {lab=irefn}
 N 460 260 480 260 {lab=irefn}
@@ -121,9 +146,9 @@ N 220 350 460 350 {lab=nr}
 N 460 350 460 400 {lab=nr}
 N 460 400 480 400 {lab=nr}
 
-N 860 -500 860 -330 {lab=vddh}
+N 860 -900 860 -330 {lab=vddh}
 N 860 -300 860 -330 {lab=vddh}
-N 980 -500 980 -330 {lab=vddh}
+N 980 -900 980 -330 {lab=vddh}
 N 980 -300 980 -330 {lab=vddh}
 N 860 -270 860 -250 {lab=ha}
 N 860 -250 860 -210 {lab=ha}
@@ -144,7 +169,7 @@ N 860 210 860 240 {lab=gnp}
 N 860 240 860 270 {lab=gnp}
 N 860 240 900 240 {lab=gnp}
 N 860 300 860 330 {lab=vss}
-N 860 330 860 500 {lab=vss}
+N 860 330 860 900 {lab=vss}
 N 800 180 820 180 {lab=db}
 N 800 180 800 240 {lab=db}
 N 800 240 800 300 {lab=db}
@@ -156,23 +181,23 @@ N 1020 210 1020 240 {lab=gnn}
 N 1020 240 1020 270 {lab=gnn}
 N 1020 240 1060 240 {lab=gnn}
 N 1020 300 1020 330 {lab=vss}
-N 1020 330 1020 500 {lab=vss}
+N 1020 330 1020 900 {lab=vss}
 N 960 180 980 180 {lab=d}
 N 960 180 960 240 {lab=d}
 N 960 240 960 300 {lab=d}
 N 960 300 980 300 {lab=d}
 N 940 240 960 240 {lab=d}
 
-N 1180 430 1180 500 {lab=vss}
-N 1220 430 1220 500 {lab=vss}
-N 1260 430 1260 500 {lab=vss}
-N 1300 430 1300 500 {lab=vss}
-N 1340 430 1340 500 {lab=vss}
-N 1380 430 1380 500 {lab=vss}
-N 1420 430 1420 500 {lab=vss}
-N 1460 430 1460 500 {lab=vss}
-N 1500 430 1500 500 {lab=vss}
-N 1540 430 1540 500 {lab=vss}
+N 1180 430 1180 900 {lab=vss}
+N 1220 430 1220 900 {lab=vss}
+N 1260 430 1260 900 {lab=vss}
+N 1300 430 1300 900 {lab=vss}
+N 1340 430 1340 900 {lab=vss}
+N 1380 430 1380 900 {lab=vss}
+N 1420 430 1420 900 {lab=vss}
+N 1460 430 1460 900 {lab=vss}
+N 1500 430 1500 900 {lab=vss}
+N 1540 430 1540 900 {lab=vss}
 
 C {iopin.sym} 700 0 0 0 {name=p1 lab=sump sim_pinnumber=1}
 C {iopin.sym} 340 0 0 1 {name=p2 lab=sumn sim_pinnumber=2}
@@ -181,11 +206,11 @@ C {ipin.sym} 800 -40 0 0 {name=p4 lab=db sim_pinnumber=4}
 C {iopin.sym} 60 240 0 1 {name=p5 lab=irefn sim_pinnumber=5}
 C {iopin.sym} 60 -220 0 1 {name=p6 lab=irefp sim_pinnumber=6}
 C {iopin.sym} 760 110 0 1 {name=p7 lab=vdd sim_pinnumber=7}
-C {iopin.sym} 60 -500 0 1 {name=p8 lab=vddh sim_pinnumber=8}
-C {iopin.sym} 60 500 0 1 {name=p9 lab=vss sim_pinnumber=9}
-C {lab_pin.sym} 260 -280 0 1 {name=l1 lab=vddh}
+C {iopin.sym} 60 -900 0 1 {name=p8 lab=vddh sim_pinnumber=8}
+C {iopin.sym} 60 900 0 1 {name=p9 lab=vss sim_pinnumber=9}
+C {lab_pin.sym} 260 -280 0 1 {name=l1 lab=pr_src}
 C {lab_wire.sym} 220 -330 0 1 {name=l2 lab=pr}
-C {lab_pin.sym} 560 -280 0 1 {name=l3 lab=vddh}
+C {lab_pin.sym} 560 -280 0 1 {name=l3 lab=pu_src}
 C {lab_wire.sym} 520 -330 0 1 {name=l4 lab=pu}
 C {lab_wire.sym} 470 -200 0 0 {name=l5 lab=po}
 C {lab_pin.sym} 380 -150 0 0 {name=l6 lab=ha}
@@ -221,6 +246,26 @@ C {lab_pin.sym} 1420 370 0 0 {name=l35 lab=gnp}
 C {lab_pin.sym} 1460 370 0 0 {name=l36 lab=gnn}
 C {lab_pin.sym} 1500 370 0 0 {name=l37 lab=ha}
 C {lab_pin.sym} 1540 370 0 0 {name=l38 lab=hb}
+C {lab_pin.sym} 250 400 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 550 400 0 1 {name=l40 lab=vss}
+C {lab_wire.sym} 220 -820 0 1 {name=l41 lab=pr_r1}
+C {lab_wire.sym} 220 -740 0 1 {name=l42 lab=pr_r2}
+C {lab_wire.sym} 220 -660 0 1 {name=l43 lab=pr_r3}
+C {lab_wire.sym} 220 -580 0 1 {name=l44 lab=pr_r4}
+C {lab_wire.sym} 220 -460 0 1 {name=l45 lab=pr_src}
+C {lab_wire.sym} 520 -820 0 1 {name=l46 lab=pu_r1}
+C {lab_wire.sym} 520 -740 0 1 {name=l47 lab=pu_r2}
+C {lab_wire.sym} 520 -660 0 1 {name=l48 lab=pu_r3}
+C {lab_wire.sym} 520 -500 0 1 {name=l49 lab=pu_src}
+C {lab_wire.sym} 220 445 0 1 {name=l50 lab=nr_src}
+C {lab_wire.sym} 220 530 0 1 {name=l51 lab=nr_r1}
+C {lab_wire.sym} 220 610 0 1 {name=l52 lab=nr_r2}
+C {lab_wire.sym} 220 690 0 1 {name=l53 lab=nr_r3}
+C {lab_wire.sym} 220 770 0 1 {name=l54 lab=nr_r4}
+C {lab_wire.sym} 520 445 0 1 {name=l55 lab=nu_src}
+C {lab_wire.sym} 520 530 0 1 {name=l56 lab=nu_r1}
+C {lab_wire.sym} 520 610 0 1 {name=l57 lab=nu_r2}
+C {lab_wire.sym} 520 690 0 1 {name=l58 lab=nu_r3}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=Mncb[1:4]
 w=1u
@@ -231,18 +276,99 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=Mnr[1:4]
 w=1u
-l=80u
+l=56u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 220 490 0 0 {name=Rnr1
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 220 570 0 0 {name=Rnr2
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 220 650 0 0 {name=Rnr3
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 220 730 0 0 {name=Rnr4
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 220 810 0 0 {name=Rnr5
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 400 0 0 {name=Mnu[1:5]
 w=1u
-l=80u
+l=56u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 520 490 0 0 {name=Rnu1
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 520 570 0 0 {name=Rnu2
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 520 650 0 0 {name=Rnu3
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 520 730 0 0 {name=Rnu4
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 260 0 0 {name=Mnc[1:5]
 w=1u
 l=10u
@@ -264,30 +390,111 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 220 -860 0 0 {name=Rpr1
+w=0.5u
+l=617.6u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=2M}
+C {sg13g2_pr/rhigh.sym} 220 -780 0 0 {name=Rpr2
+w=0.5u
+l=617.6u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=2M}
+C {sg13g2_pr/rhigh.sym} 220 -700 0 0 {name=Rpr3
+w=0.5u
+l=617.6u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=2M}
+C {sg13g2_pr/rhigh.sym} 220 -620 0 0 {name=Rpr4
+w=0.5u
+l=617.6u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=2M}
+C {sg13g2_pr/rhigh.sym} 220 -540 0 0 {name=Rpr5
+w=0.5u
+l=617.6u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=2M}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -280 0 0 {name=Mprt[1:4]
 w=1u
-l=40u
+l=20u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -380 0 0 {name=Mprb[1:4]
 w=1u
-l=8u
+l=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 520 -860 0 0 {name=Rpu1
+w=0.5u
+l=617.6u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=2M}
+C {sg13g2_pr/rhigh.sym} 520 -780 0 0 {name=Rpu2
+w=0.5u
+l=617.6u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=2M}
+C {sg13g2_pr/rhigh.sym} 520 -700 0 0 {name=Rpu3
+w=0.5u
+l=617.6u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=2M}
+C {sg13g2_pr/rhigh.sym} 520 -620 0 0 {name=Rpu4
+w=0.5u
+l=617.6u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=2M}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -380 0 0 {name=Mpub[1:5]
 w=1u
-l=8u
+l=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -280 0 0 {name=Mput[1:5]
 w=1u
-l=40u
+l=20u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -2,37 +2,37 @@
 
 The bias cell turns the bench reference into currents. A five-transistor amplifier (NMOS input pair Min1/Min2, PMOS mirror load, NMOS tail) drives the gate pg of a PMOS pass device, which forces vref across Rb in rarray. The current is then I_b = VREF/Rb = 50 nA at tt, and every current that the cell hands out is a copy of it, so the DAC full scale is the resistor ratio Rin/Rb. rb drives the input pair on the diode side, so a rising rb raises pg and cuts the pass current. A 0.3 pF cap_cmim from pg to rb compensates the loop.
 
-The pass device is five PMOS units (w = 1.4 um, l = 28 um, 10 nA each, gm/Id about 20), and the outputs that set the DAC full scale are copies of the same unit on pg: irefn, the feed of the irefp mirror (Mfp) and the feed of the ncol reference (Mfc). Because the full scale follows irefn and irefp, each unit's mismatch goes straight into the column gain (see the columns note for the budget). The nstarve feeds and the start-up sense device are small (w = 0.5 um, l = 12 um), sized to carry about one unit current at the units' pg.
+Every PMOS on pg is degenerated: it is W/L 1 with an rhigh resistor in its source that drops 0.1 V (VREF Ru/Rb, the same at every corner because Ru and Rb are the same material). The current of a copy then follows the ratio of its resistor to Rb more than its device, and the degeneration divides the device mismatch by about four. The pass device is five units (w = 5 um, l = 5 um, gm/Id about 31) on Ru/5, made of two parallel strings of two Ru units. irefn and the feed of the irefp mirror (Mfp) are each four such devices, two in series and two in parallel, on Ru (five units in series) for 10 nA. The ncol and nstarve feeds do not set the full scale, so three small W/L 1 devices (w = l = 2 um) share one 3.33 MOhm strip for their 30 nA.
 
-The NMOS side has two references. ncol is the gate of a w = 0.5 um, l = 40 um diode fed by Mfc, under a replica cascode diode (ncb), exactly as the column load was fitted to it. The amplifier tail and the pstarve sinks are copies on ncol. irefp has a mirror of its own: Mfp feeds a w = 1.4 um, l = 112 um diode (nref) under its own replica cascode (nrb), and the irefp sink is the same device under a cascode biased from nrb, so the sink sees the diode's drain voltage. Both NMOS references run at 10 nA with gm/Id near 20.
+The NMOS side has two references. ncol is the gate of a w = 0.5 um, l = 40 um diode fed by Mfc, under a replica cascode diode (ncb), exactly as the column load was fitted to it. The amplifier tail and the pstarve sinks are copies on ncol. irefp has a mirror of its own, degenerated like the PMOS copies: Mfp feeds a w = 1.4 um, l = 80 um diode (nref) on Ru, under a wide replica cascode (nrb, w = 2 um, l = 4 um), and the irefp sink is the same device on its own Ru under a cascode biased from nrb. The low Vgs of the wide cascode keeps nrb, the drain of the feed copy, at 0.57 V at ss_cold.
 
-The amplifier load is half the width of a pass unit at half its current (w = 0.7 um, l = 28 um at 5 nA), so da sits within 7 mV of pg at every corner and the drains of Min1 and Min2 see the same voltage.
+The amplifier runs at 10 nA a side from a tail of two NMOS unit copies (20 nA), whose slew rate sets how fast pg recovers after start-up. Its load is W/L 0.05 (w = 1.4 um, l = 28 um), so its Vsg matches the degenerated pass units and da sits at pg. A 0.3 pF cap_cmim holds the tail still, so that a fast vref edge does not couple through the pair into rb. The degenerated pass device has a gm near 0.4 uS, so a Miller capacitor alone would put a right-half-plane zero near 100 kHz. Cc (0.38 pF) therefore has a nulling resistor of three Ru units (6 MOhm) in series, which moves the zero into the left half plane and, being rhigh, follows 1/gm over the corners.
 
 | Output | Made by | Current at tt |
 |---|---|---|
-| irefn | one PMOS unit, sourced into the DAC's NMOS reference | 10 nA |
-| irefp | cascoded copy of nref, sunk from the DAC's PMOS reference on vddh | 10 nA |
+| irefn | four degenerated PMOS devices on Ru, sourced into the DAC's NMOS reference | 10 nA |
+| irefp | cascoded copy of nref, both on Ru, sunk from the DAC's PMOS reference on vddh | 10 nA |
 | nstarve | diode sg13_lv_nmos w = 0.5 um, l = 5 um, fed by two small PMOS copies | 20 nA |
 | pstarve | diode sg13_lv_pmos w = 0.5 um, l = 2 um, fed by two cascoded NMOS copies of ncol | 20 nA |
 | ncol | gate of the NMOS reference (w = 0.5 um, l = 40 um, 10 nA) | reference for the column load |
 
 ## Start-up
 
-The loop has a zero-current state (no current in Rb, no tail current). While node x is low, the PMOS Msu feeds current into the ncol reference. That turns on the tail, and with rb below vref the amplifier pulls pg down and the pass device conducts. A small PMOS copy (Msense) then charges x to vdd, which turns Msu off. Once started, x sits at vdd with Msense in triode and no current flows in the start-up path. A 54 fF cap_cmim (6 um by 6 um) holds x low through the supply ramp.
+The loop has a zero-current state (no current in Rb, no tail current). While node x is low, the PMOS Msu feeds about 0.5 uA into the ncol reference. That turns on the tail, and with rb below vref the amplifier pulls pg down and the pass device conducts. x is charged only when both the pass and ncol carry current: a small copy on pg (Msense) in series with Msensen, whose gate is a sense of ncol (Mnsense, 5 nA, half an NMOS unit, into the small PMOS diode Mnsload). A fast supply edge that drags pg down before ncol is up therefore cannot end the start-up early. Once started, x sits at vdd and Msu is off, so no current flows in the start-up path apart from the 5 nA sense. A 54 fF cap_cmim (6 um by 6 um) holds x low through the supply ramp.
 
 The start-up is armed by the supply ramp. If the loop were knocked into the zero-current state later without a ramp, x would stay high and the circuit would not restart it.
 
-The gates of the eight PMOS units load pg with about 1.7 pF, and this sets the start-up time. During the ramp pg is pulled up with vdd through that capacitance, so after the ramp the amplifier has to bring pg down by about 0.3 V, and Cc drags rb down with it. rb then climbs back at the amplifier's tail current over Cc. That is why the settling time is 36.6 us at tt against 17.9 us with the first cut's 0.5 x 10 um units, and why the units cannot be larger (see the failures below).
+The degenerated copies are W/L 1 and their gates load pg far less than the 1.4 x 28 um units of the previous cell (1.7 pF), which had set the start-up time (36.6 us at tt). The bias now settles in about 20 us (see the figures below).
 
 ## Headroom at ss_cold
 
-At 0.81 V and 0 C the tail node sits at 0.24 V and pg at 0.385 V, leaving 0.15 V across Min2. The pass device has 0.31 V across it at 0.425 V of Vsg. The input devices are long (l = 40 um) on purpose, which lowers the common source node far enough for Min2 to stay saturated. A pass unit with a smaller W/L would raise Vsg and take this margin away, so the units keep the first cut's W/L of 0.05 and grow in area only.
+At 0.81 V and 0 C the amplifier's input devices must leave Min2 saturated below pg, which is why they are long and narrow (w = 0.5 um, l = 40 um): the common source node sits low. The pass units drop 0.1 V across their resistor on top of their Vsg, so the amplifier has that much less room than with the undegenerated units. The startup run at ss_cold still settles to I_b within 0.005% of VREF/Rb (ib_ratio in the table below), which an amplifier pushed out of saturation would not do.
 
 ## Schematic
 
-The cell is drawn in xschem/bias.sch, the source of its netlist: the amplifier on the left with vref coming in, the pass device and Cc onto rb, the unit copies on pg, the two NMOS references with their cascode replicas and sinks, the starving references and the start-up on the right, vdd at the top and vss at the bottom. The pass units, the nstarve feeds and the pstarve sinks are instance arrays, one device a copy. The gates of the copies on pg reach it by label.
+The cell is drawn in xschem/bias.sch, the source of its netlist: the amplifier on the left with vref coming in, the pass device and Cc onto rb, the unit copies on pg, the two NMOS references with their cascode replicas and sinks, the starving references and the start-up on the right, vdd at the top and vss at the bottom. The pass units, the tail, the nstarve feeds and the pstarve sinks are instance arrays, one device a copy, and each degeneration string is a vertical chain of Ru units. The gates of the copies on pg reach it by label.
 
-Before design/bias.spice was removed, netgen with the kit's setup file matched the netlist of the drawn schematic against it uniquely and without property errors, and the device lines of the two netlists, names aside, were identical and in the same order (the order matters to a time-step stall, see the dac note).
+Before design/bias.spice was removed, and again after the degenerated cell was drawn, netgen with the kit's setup file matched the netlist of the drawn schematic against it uniquely and without property errors, and the device lines of the two netlists, names aside, were identical and in the same order (the order matters to a time-step stall, see the dac note).
 
 ## Ports
 
@@ -51,24 +51,20 @@ Before design/bias.spice was removed, netgen with the kit's setup file matched t
 
 | Figure | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|
-| bias_step overshoot_pct | 19.7 | 19.2 | 17.6 | A |
-| startup settle_us | 36.6 | 42.6 | 28.7 | A |
-| startup ib_na | 49.94 | 37.59 | 73.48 | A |
-| startup ib_ratio | 0.9989 | 0.9995 | 0.9976 | A |
-| irefn, irefp (nA) | 10.01, 9.98 | 7.53, 7.51 | 14.73, 14.61 | B |
-| supply current from vdd (nA) | 129.2 | 96.0 | 192.7 | B |
-| amplifier offset v(rb) - v(vref) without mismatch (mV) | -0.54 | -0.28 | -1.21 | C |
+| bias_step overshoot_pct | 6.89 | 2.22 | 11.45 | A |
+| startup settle_us | 19.8 | 22.7 | 18.4 | A |
+| startup ib_na | 50.02 | 37.61 | 73.73 | A |
+| startup ib_ratio | 1.0003 | 1.0000 | 1.0010 | A |
+| irefn, irefp (nA) | 10.01, 10.01 | 7.53, 7.53 | | B |
+| amplifier offset v(rb) - v(vref) without mismatch (mV) | 0.13 | -0.06 | | B |
 
-Runs, all on the schematic of commit 1f30204 (cells unchanged since):
-- A: `signoff sim signoff/beadle.toml startup --corner CORNER` and the same for bias_step, one corner a run;
-- B: a hand copy of the startup deck with zero-volt probes in the bias supply and in the irefn and irefp wires, averages over 140 to 150 us;
-- C: `signoff sim signoff/beadle.toml columns --corner tt,ss_cold,ff_hot --samples 0` (commit b2ae3e6).
+Runs, all on the schematic:
+- A: `signoff sim signoff/beadle.toml startup bias_step --corner tt,ss_cold,ff_hot -j 1` on the netlist of the degenerated cell before it was drawn, whose device lines are identical, in the same order, to those of the drawn schematic;
+- B: `signoff sim signoff/beadle.toml columns --corner tt,ss_cold,ff_hot --samples 0` on the drawn schematic. At ff_hot this run failed its own consistency check (see the columns note), so it gave no figures there.
 
-At tt the supply current comes to 116 nW at 0.9 V, against 108 nW before the resizing, because the separate irefp mirror needs its own 10 nA feed. Current drawn from vref is gate leakage only. I_b follows rhigh (0.75 times typical at ss_cold, 1.47 times at ff_hot), and so does every output. The bias_step bench steps vref by 10 mV through its 10 kOhm source with a 100 ns edge and reads the overshoot of the pass current against its settled step.
+The previous cell (undegenerated 1.4 x 28 um units on pg) gave a bias_step overshoot of 19.7, 19.2 and 17.6% and a start-up of 36.6, 42.6 and 28.7 us at tt, ss_cold and ff_hot. I_b follows rhigh (0.75 times typical at ss_cold, 1.47 times at ff_hot), and so does every output. The bias_step bench steps vref by 10 mV through its 10 kOhm source with a 100 ns edge and reads the overshoot of the pass current against its settled step.
 
-The small nstarve feeds carry a unit current only approximately. Against the first cut, where they were pass units, the nstarve diode sits 1.7 mV lower at tt, 4.0 mV lower at ss_cold and 1.8 mV higher at ff_hot (run B), which is about 5% less, 12% less and 5% more starving current. The blocks that fiota, cmfb and comp benches drive from their own 20 nA sources do not see this, so it shows only in the channel bench.
-
-With mismatch, the columns bench (30 seeds at tt, commit b2ae3e6) gives a sigma of 1.08% for irefn against I_b/5, 1.33% for irefp and 1.34 mV for the amplifier offset, against 3.12%, 3.94% and 1.99 mV with the first cut. The columns note has the budget behind these figures.
+With mismatch, the columns bench (30 seeds at tt) gives a sigma of 0.35% for irefn against I_b/5 and 0.43% for irefp, against 1.08% and 1.33% with the previous cell (columns note).
 
 ## Design failures met
 
@@ -79,3 +75,5 @@ The first resizing put w = 2 um, l = 40 um units on pg together with a larger am
 Making the ncol diode itself the large precision device (w = 2 um, l = 160 um, same W/L as before) lowered ncol by 20 mV at tt through the narrow-width effect, which would change the column current that colload was fitted to. irefp now has its own reference, and ncol keeps its 0.5 x 40 um diode.
 
 With the first cut's load (0.5 x 10 um) against the larger units, da sat 39 mV (tt) to 53 mV (ff_hot) above pg and the amplifier kept a systematic offset of -1.6 to -3.3 mV, a full-scale error of up to -0.66% at ff_hot. A 0.7 x 28 um load, half a unit, brought it to -0.54 mV at tt and -1.21 mV at ff_hot.
+
+The undegenerated copies held the column's full-scale sigma at 1.16% against the 0.7% aimed for, because the units' gate capacitance on pg set the loop's second pole and the start-up, so they could not grow further. Degenerating every copy with rhigh turns the copies' ratio into a resistor ratio and shrinks the devices to W/L 1, which also unloads pg. The lower gm of the degenerated pass device put a right-half-plane zero near 100 kHz with a plain Miller capacitor, hence the nulling resistor.

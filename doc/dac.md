@@ -6,11 +6,13 @@ The DAC has two cascoded unit current sources of I_D = 12.5 nA, an NMOS unit on 
 
 Each unit is five copies of a unit device, one instance per copy, so every copy gets its own mismatch draw, and each reference is four copies of the same device fed 10 nA, so the unit carries 5/4 of the reference: 12.5 nA. I_D is a quarter of the first cut's 50 nA because Rin went up fourfold (see the channel note).
 
-The NMOS reference is a diode of four unit-device copies (w = 1 um, l = 80 um, 2.5 nA a copy, gm/Id 27) under a diode of four unit-cascode copies (w = 1 um, l = 10 um), both fed by irefn, whose top sets the cascode gate. The unit copies sit under five cascodes of the same size, with their gates on irefn. At the unit's current density the upper diode drops exactly the unit cascode's Vgs, so the unit drain nu sits at the reference's own drain nr and the mirror sees equal Vds (0.15 V at tt, 0.19 V at ss_cold, 0.11 V at ff_hot, where the cascode's drain-voltage effect leaves nu 8 mV above nr). At ss_cold with the summing node at 0.34 V the cascode drops out of saturation but still passes the unit current (see the table).
+The NMOS reference is a diode of four unit-device copies (w = 1 um, l = 56 um, 2.5 nA a copy, gm/Id 27) under a diode of four unit-cascode copies (w = 1 um, l = 10 um), both fed by irefn, whose top sets the cascode gate. The unit copies sit under five cascodes of the same size, with their gates on irefn. At the unit's current density the upper diode drops exactly the unit cascode's Vgs, so the unit drain nu sits at the reference's own drain nr and the mirror sees equal Vds (0.15 V at tt, 0.19 V at ss_cold, 0.11 V at ff_hot, where the cascode's drain-voltage effect leaves nu 8 mV above nr). At ss_cold with the summing node at 0.34 V the cascode drops out of saturation but still passes the unit current (see the table).
 
-The copies are 1 um wide because the kit's width spread (4 nm a device) does not shrink with area: a 0.5 um wide copy has 0.8% of current spread from its width alone. At 2.5 nA a copy, moderate inversion would need W/L near 1/300, which at 1 um width is 300 um2 a copy and a reference that settles far slower than the bias (see the failures below). The copies therefore stay at the first cut's W/L and inversion level, with four times the area. The 5:4 ratio then spreads by 0.82% (one sigma, from the kit's parameters), against 1.7% before, and by 0.93% over the 30 seeds of the columns bench, against 1.40%.
+Both sides are degenerated with rhigh, so the 5:4 ratio follows a resistor ratio. The NMOS reference copies share five Ru/2 units (1 MOhm each) in series and the unit copies four, so both drop Ru I_b/10, 0.05 V at tt. The drop is kept that small because nr must stay near 0.24 V for the cascode to pass the unit with the summing node at 0.34 V at ss_cold. The copies are 1 um wide, because the kit's width spread (4 nm a device) does not shrink with area, and 56 um long, which keeps the reference settled within 0.1% by 125 us.
 
-The PMOS unit is self-cascoded. Each copy is a bottom device (w = 1 um, l = 8 um) under a top device (w = 1 um, l = 40 um) with a shared gate on irefp, and the reference is four copies of the same pair connected as a diode. The top device is five times weaker, so the bottom runs with about 10 mV across it and the pair behaves as one long device with a cascode's output resistance. It needs about 0.2 V below vddh, so the unit keeps its full current with the summing node at 0.64 V and vddh at 1.08 V. Its ratio spreads by 0.59% over the 30 seeds of the columns bench, against 1.02% with the first cut's 0.5 um wide devices.
+The PMOS unit is self-cascoded. Each copy is a bottom device (w = 1 um, l = 4 um) under a top device (w = 1 um, l = 20 um) with a shared gate on irefp, and the reference is four copies of the same pair connected as a diode. The top device is five times weaker, so the pair behaves as one long device with a cascode's output resistance. The reference sits on Ru and the unit on 4 Ru/5 from vddh, a 0.1 V drop, for which vddh leaves room with the summing node at 0.64 V. The composite is half the area of the previous, undegenerated one (L 24 um against 48 um) and settles twice as fast.
+
+Over the 30 seeds of the columns bench the NMOS ratio spreads by 0.44% and the PMOS ratio by 0.21%, against 0.93% and 0.59% for the undegenerated mirrors (columns note).
 
 ## Steering
 
@@ -18,9 +20,9 @@ The NMOS switches (w = 0.5 um, l = 0.5 um) are driven by minimum inverters on vd
 
 ## Schematic
 
-The cell is drawn in xschem/dac.sch, the source of its netlist. The PMOS reference and the PMOS unit with its switches take the top half, on vddh, and the NMOS reference and unit the bottom half, on vss, with the references on the left and the units beside them, so each mirror and cascode is wired gate to gate. The level shifter and the NMOS switch drivers sit on the right, and the wire-load estimates at the bottom right. The copies of each reference and unit are one instance array (Mnu[5:1] gives XMnu[5] to XMnu[1]), so every copy is still its own device with its own mismatch draw. The instances stand in the schematic file in the order of the typed netlist, for a reason given under the design failures.
+The cell is drawn in xschem/dac.sch, the source of its netlist. The PMOS reference and the PMOS unit with its switches take the top half, on vddh, and the NMOS reference and unit the bottom half, on vss, with the references on the left and the units beside them, so each mirror and cascode is wired gate to gate. The degeneration strings hang from vddh above the PMOS copies and below the NMOS copies down to vss. The level shifter and the NMOS switch drivers sit on the right, and the wire-load estimates at the bottom right. The copies of each reference and unit are one instance array (Mnu[1:5] gives XMnu[1] to XMnu[5]), so every copy is still its own device with its own mismatch draw. The instances stand in the schematic file in the order of the typed netlist, for a reason given under the design failures.
 
-Before design/dac.spice was removed, netgen with the kit's setup file matched the netlist of the drawn schematic against it uniquely and without property errors, and the sorted device lines of the two netlists, names aside, were identical. dac_glitch at tt then gave the same figures as the typed netlist (qglitch_fc 0.0113, in_na at 0.64 V 12.537, schematic, `tools/sim bench/dac_glitch.sp tt`).
+Before design/dac.spice (then the undegenerated cell) was removed, netgen with the kit's setup file matched the netlist of the drawn schematic against it uniquely and without property errors, and the sorted device lines of the two netlists, names aside, were identical. dac_glitch at tt then gave the same figures as the typed netlist (qglitch_fc 0.0113, in_na at 0.64 V 12.537, schematic, `tools/sim bench/dac_glitch.sp tt`). The degenerated cell was then drawn into the same schematic, and netgen matched it against the degenerated netlist in the same way.
 
 ## Ports
 
@@ -36,17 +38,17 @@ Before design/dac.spice was removed, netgen with the kit's setup file matched th
 
 ## Measured figures (schematic, dac_glitch)
 
-Currents are with d = 0 (ip from the PMOS unit into sump, in from the NMOS unit out of sumn), fed from the real bias. The bias delivers references of 10.01 and 9.98 nA (tt), 7.53 and 7.51 nA (ss_cold) and 14.73 and 14.61 nA (ff_hot) for irefn and irefp (see the bias note), so the ideal unit currents are 1.25 times these.
+Currents are with d = 0 (ip from the PMOS unit into sump, in from the NMOS unit out of sumn), fed from the real bias, whose references are 10.01 nA (tt) and 7.53 nA (ss_cold) for irefn and irefp (bias note), so the ideal unit currents are 1.25 times these.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| ip_na at 0.34 / 0.45 / 0.64 V | 12.46 / 12.46 / 12.44 | 9.39 / 9.38 / 9.37 | 18.16 / 18.15 / 18.11 |
-| in_na at 0.34 / 0.45 / 0.64 V | 12.49 / 12.51 / 12.54 | 9.39 / 9.41 / 9.42 | 18.44 / 18.51 / 18.60 |
-| qglitch_fc (q_up + q_dn) | 0.011 | 0.088 | 0.007 |
+| ip_na at 0.34 / 0.45 / 0.64 V | 12.50 / 12.50 / 12.49 | 9.41 / 9.41 / 9.41 | 18.39 / 18.38 / 18.36 |
+| in_na at 0.34 / 0.45 / 0.64 V | 12.50 / 12.51 / 12.54 | 9.39 / 9.40 / 9.41 | 18.43 / 18.48 / 18.55 |
+| qglitch_fc (q_up + q_dn) | 0.006 | 0.015 | 0.007 |
 
-These come from bench/dac_glitch.sp run by tools/sim at each corner on the schematic of commit 1f30204, with num_threads=1 set in the run folder's .spiceinit. The NMOS unit runs 0.4% (tt) to 2.0% (ff_hot) above the PMOS unit. The span follows the sum of the two, which is within 0.3% of 2.5 times the mean reference at every corner. The charge rule asks for q_up + q_dn of at most 1.2 fC, and the worst is 0.088 fC at ss_cold, where the larger reference capacitance leaves a slow drift of a few pA in the bench's 20 us window.
+These come from `tools/sim bench/dac_glitch.sp CORNER` on the netlists of the degenerated bias and dac before they were drawn, whose device lines are identical, in the same order, to those of the drawn schematics. The charge rule asks for q_up + q_dn of at most 1.2 fC. The undegenerated cell gave 12.46 / 12.49 nA at tt and 0.45 V, and qglitch_fc from 0.007 to 0.088.
 
-Without mismatch, the columns bench gives a full scale of -0.20% (tt), -0.08% (ss_cold) and -0.47% (ff_hot) against 600 mV, where the first cut gave +0.15%, -0.01% and +0.54% (`signoff sim signoff/beadle.toml columns --corner tt,ss_cold,ff_hot --samples 0`, commit b2ae3e6 and the first cut's cells in a scratch clone). At 90% of a 400 mV swing a span 1% smaller raises the code by about 0.8 LSB, so these shifts move err90 by about +0.3 LSB at tt and +0.8 LSB at ff_hot. This is an estimate; the channel frames were not run.
+Without mismatch, the columns bench gives a full scale of +0.05% (tt) and +0.04% (ss_cold) with the degenerated cells (`--samples 0`, the drawn schematics; ff_hot stopped at the bench's own check, see the columns note). The undegenerated cells gave -0.20% (tt), -0.08% (ss_cold) and -0.47% (ff_hot) against 600 mV, where the first cut gave +0.15%, -0.01% and +0.54% (`signoff sim signoff/beadle.toml columns --corner tt,ss_cold,ff_hot --samples 0`, commit b2ae3e6 and the first cut's cells in a scratch clone). At 90% of a 400 mV swing a span 1% smaller raises the code by about 0.8 LSB, so these shifts move err90 by about +0.3 LSB at tt and +0.8 LSB at ff_hot. This is an estimate; the channel frames were not run.
 
 The first cut (50 nA units, a single 10 nA reference device under a stacked cascode) gave ip 49.98 and in 50.24 nA at tt and 0.45 V, 73.31 and 73.88 nA at ff_hot, and qglitch_fc 0.012 to 0.030.
 
@@ -67,3 +69,5 @@ Four times the copies' area was not free of trouble. NMOS copies of w = 1 um, l 
 In two trial sizings (1 x 80 um NMOS copies with the 2 x 40 um bias units, and 0.5 x 100 um copies) the dac_glitch deck stopped at tt with 'timestep too small' on the summing-node source, near 11 us into the supply ramp. The final sizing did not stop at any corner, but the stall is numerical and may come back with other sizes.
 
 The first drawing of the schematic listed its devices in another order than the typed netlist, and dac_glitch then stopped at tt 13.1 us into the supply ramp with 'timestep too small' on the summing-node source, with chgtol at 1e-15 as well. The circuit was the same, and the typed netlist ran through in the same checkout, so the order of the matrix alone decided whether a Newton step failed (see the channel note on stalls). The instances now stand in the typed order.
+
+The undegenerated mirrors (1 x 80 um NMOS copies, 1 x 8 under 1 x 40 um PMOS composites) spread by 0.93% and 0.59% over the 30 seeds, and larger copies settled too slowly for the dac_glitch bench. Degenerating both mirrors with rhigh units brought the spreads to 0.44% and 0.21% with shorter copies.
