@@ -137,8 +137,10 @@ with the plan for corners, mismatch and the drawn core.
        near 2.5% against the 1% limit.
      - serious
      - The columns bench runs 30 fixed seeds of short transistor benches of a whole column and
-       prints each seed's full scale, raw offset and the figures the model will take. The copies and
-       mirrors were resized against a written budget (columns note).
+       prints each seed's full scale, raw offset and the figures the model will take. Every copy
+       and mirror that sets the full scale is degenerated with rhigh units, which brought the
+       full-scale sigma from 2.71% to 0.60% over the 30 seeds (columns note). The raw offset stays
+       near 2.5 LSB, set by the OTA and the comparator, which CDS removes to first order.
      - columns bench, 30 seeds; gain_mismatch and column_offset with the model
    * - RV3
      - A shorted Riso is not caught by ota_step, whose follower output after Riso drives only about
