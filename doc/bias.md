@@ -68,15 +68,15 @@ With mismatch, the columns bench (30 seeds at tt) gives a sigma of 0.35% for ire
 
 ## Crossings
 
-The startup bench was run at the three crossings of the specification's ranges by `make crossings` at commit e33bce7, on the schematic, outside CI. Its row is the specification's bias start-up limit.
+The startup bench was run at the three crossings of the specification's ranges by `make crossings` on the schematic of commit 25aa283 (the degenerated cell), outside CI. Its row is the specification's bias start-up limit.
 
 | Figure | Limit | ss, 0 C, 0.81 V, low R and C | ff, 70 C, 0.81 V, high R and C | tt, 27 C, 0.81 V |
 |---|---|---|---|---|
-| settle_us | at most 50 us | 39.18 | 38.48 | 38.78 |
-| ib_na | | 62.64 | 44.09 | 49.95 |
-| ib_ratio | within 10% of 1 | 0.9994 | 0.9977 | 0.9990 |
+| settle_us | at most 50 us | 22.5 | 22.2 | 22.1 |
+| ib_na | | 62.68 | 44.23 | 50.01 |
+| ib_ratio | within 10% of 1 | 1.0002 | 1.0007 | 1.0003 |
 
-The bias starts within the limit at every crossing, with 11 us to spare. I_b follows rhigh the other way from the corners here: low R at ss and 0 C gives 1.25 times the typical current, and high R at ff and 70 C gives 0.88 times. The bias_step bench was not run at the crossings. Inside the whole channel the bias does not hold within 30 us at any crossing (see the channel note), as at tt and ss_cold.
+I_b follows rhigh the other way from the corners here: low R at ss and 0 C gives 1.25 times the typical current, and high R at ff and 70 C gives 0.88 times. The undegenerated cell started in 38.5 to 39.2 us at the crossings (`make crossings` at commit e33bce7). The bias_step bench was not run at the crossings.
 
 ## Design failures met
 

@@ -89,72 +89,54 @@ because the channel bench releases the logic reset at 30 us.
 
 ### Results
 
-`signoff sim signoff/beadle.toml channel_startup --corner CORNER` at commit bf4834c, schematic,
-with vcm from intcap's diode stack and the replica-biased cmfb. Levels marked final are the average
-over 58 to 60 us, and the drifts are the last window against the one 10 us earlier.
+`signoff sim signoff/beadle.toml channel_startup --corner CORNER` on the schematic with the
+degenerated bias and dac (commit ecefe29 of the branch that drew them, the same circuits as
+commit 25aa283), vcm from intcap's diode stack and the replica-biased cmfb. Levels marked final are
+the average over 58 to 60 us, and the drifts are the last window against the one 10 us earlier. The
+runs took 153 s (tt), 130 s (ss_cold) and 170 s (ff_hot) of CPU.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| settle_us (limit 30 us) | 1000 | 1000 | 31 |
-| settle_ota_us | 22.54 | 29.22 | 21.47 |
-| fosc_mhz at the end | 1.57 | 0.89 | 1.38 |
-| settle_comp_us | 15.50 | 19.50 | 11.50 |
-| valid_instants (of 29) | 21 | 19 | 23 |
-| settle_bias_us | 1000 | 1000 | 29 |
-| rb_v, final | 0.4982 | 0.5023 | 0.4988 |
-| settle_cm_us | 21 | 21 | 31 |
-| cm_v, final | 0.4458 | 0.4016 | 0.4848 |
-| cm_drift_mv | +1.04 | +2.26 | +1.20 |
+| settle_us (limit 30 us) | 24.5 | 27.2 | 25 |
+| settle_ota_us | 24.5 | 27.2 | 20.7 |
+| fosc_mhz at the end | 1.64 | 0.97 | 1.36 |
+| settle_comp_us | 11.5 | 15.5 | 7.5 |
+| valid_instants (of 29) | 23 | 21 | 25 |
+| settle_bias_us | 21 | 25 | 19 |
+| rb_v, final | 0.4998 | 0.4995 | 0.5003 |
+| settle_cm_us | 17 | 15 | 25 |
+| cm_v, final | 0.4463 | 0.4034 | 0.4823 |
+| cm_drift_mv | +0.47 | +2.43 | +0.61 |
 | settle_vcm_us | 9 | 13 | 9 |
 | vcm_v, final | 0.4500 | 0.4049 | 0.4950 |
-| vcm_drift_mv | 0.000 | 0.000 | 0.000 |
 
-vcm and the output CM now settle at every corner. vcm holds within 20 mV by the end of the ramp at
-tt and ff_hot and 3 us after it at ss_cold, and sits at vdd/2 to within 0.1 mV. The CM holds from
-21 us after the start of the ramp at tt and ss_cold. The comparator resolves at every edge from
-19.5 us after the start of the ramp at the latest (ss_cold).
-
-What keeps the channel from starting within 30 us is the bias. A hand copy of the same deck that
-writes the waveforms (tools/sim, commit bf4834c, same settings and figures) shows rb ringing with
-a period of 20 to 30 us at tt and ss_cold, and pstarve still creeping when the logic reset would be
-released. Times below are from the start of the run.
-
-| Level | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| rb over 28 to 30 us, against its final value, mV | -60.4 | +116.3 | -22.8 |
-| rb, end of its last period outside 10 mV of its final value, us | 46 | 48 | 30 |
-| rb, spread of the periods over 50 to 60 us, mV | 3.9 | 6.6 | 1.2 |
-| pstarve over 28 to 30 us, against its final value, mV | -14.3 | -26.4 | -8.3 |
-| output CM over 28 to 30 us, against its final value, mV | -6.2 | -3.3 | -13.3 |
-
-At ff_hot rb holds from 29 us after the start of the ramp, but the output CM rises by another 13 mV
-after 28 us into the run while pstarve rises by 8 mV and nstarve stays put, so the CM holds only
-from 31 us. At ss_cold rb first reaches 0.5 V about 22 us into the run, and the OTA's period
-settles 29.2 us after the start of the ramp, close to the limit. The bias cell's own start-up bench
-gives 36.6, 42.6 and 28.7 us at tt, ss_cold and ff_hot (bias note, commit 1f30204). The fix
-belongs in the bias and is open. Without the bias, the latest parts are the OTA at ss_cold (29.2
-us) and the CM at ff_hot (31 us), which follows pstarve.
+Every part holds within 30 us at every corner. The latest is the OTA at ss_cold (27.2 us), whose
+period follows the input CM as the summing nodes settle. The bias holds from 19 to 25 us after the
+start of the ramp, where the previous, undegenerated bias rang with a period of 20 to 30 us at tt and
+ss_cold and never held within 60 us (commit bf4834c: settle_bias_us 1000, 1000 and 29, settle_us
+1000, 1000 and 31). The degenerated copies load pg far less, and the bias cell's own start-up fell
+from 36.6, 42.6 and 28.7 us to 19.8, 22.7 and 18.4 us (bias note).
 
 ### Crossings
 
-channel_startup was run at the three crossings of the specification's ranges by `make crossings` at commit e33bce7, on the schematic, outside CI. Its row is the project's own (at most 30 us). Every run went to 60 us without a stall, and each took 118 to 146 s of CPU.
+channel_startup was run at the three crossings of the specification's ranges by `make crossings` on the schematic of commit 25aa283 (degenerated bias), outside CI. Its row is the project's own (at most 30 us). Every run went to 60 us without a stall, and each took 131 to 160 s of CPU.
 
 | Figure | Limit | ss, 0 C, 0.81 V, low R and C | ff, 70 C, 0.81 V, high R and C | tt, 27 C, 0.81 V |
 |---|---|---|---|---|
-| settle_us | at most 30 us | 1000 | 1000 | 1000 |
-| settle_ota_us | | 26.98 | 24.62 | 25.63 |
-| fosc_mhz at the end | | 1.34 | 1.16 | 1.70 |
-| settle_comp_us | | 21.50 | 13.50 | 17.50 |
-| valid_instants (of 29) | | 18 | 22 | 20 |
-| settle_bias_us | | 1000 | 1000 | 1000 |
-| rb_v, final | | 0.4988 | 0.4975 | 0.4978 |
-| settle_cm_us | | 23 | 1000 | 21 |
-| cm_v, final | | 0.4045 | 0.3872 | 0.4023 |
-| cm_drift_mv | | +1.00 | +3.28 | +1.11 |
+| settle_us | at most 30 us | 25 | 1000 | 24.5 |
+| settle_ota_us | | 22.6 | 26.3 | 24.5 |
+| fosc_mhz at the end | | 1.44 | 1.14 | 1.77 |
+| settle_comp_us | | 15.5 | 7.5 | 13.5 |
+| valid_instants (of 29) | | 21 | 25 | 22 |
+| settle_bias_us | | 25 | 23 | 23 |
+| rb_v, final | | 0.4999 | 0.5000 | 0.4998 |
+| settle_cm_us | | 19 | 1000 | 15 |
+| cm_v, final | | 0.4052 | 0.3865 | 0.4029 |
+| cm_drift_mv | | +0.12 | +2.53 | +0.47 |
 | settle_vcm_us | | 13 | 9 | 9 |
 | vcm_v, final | | 0.4049 | 0.4050 | 0.4050 |
 
-The row is missed at every crossing, as at tt and ss_cold, because the bias never holds within its 10 mV band (the 1000 of settle_bias_us). The OTA, the comparator and vcm hold within 27 us everywhere. At ff, 70 C and 0.81 V the output CM also fails: it ends 18 mV below vdd/2 and still rises by 3.3 mV over the last 10 us. That is the crossing where cmfb's sources are weakest (cmfb note), and cm_settle shows the same slow rise there. At ff and tt the figures repeat the hand runs of commit 2817d3a, made before fiota and cmfb were drawn in xschem. At ss with low R and C the CM and the comparator now hold one clock period later (23 and 21.5 us against 21 and 19.5 us) and the OTA 1.4 us later (26.98 against 25.55 us). A likely cause is that the drawn schematics list the devices in another order, which moves the time points, so that a level averaged per clock period crosses its band one period later. This was not checked.
+The row is met at ss and tt. At ff, 70 C and 0.81 V the output CM ends 18 mV below vdd/2 and still rises by 2.5 mV over the last 10 us: that is the crossing where cmfb's sources are weakest (cmfb note), and cm_settle shows the same slow rise there. With the undegenerated bias (`make crossings` at commit e33bce7) the row was missed at all three crossings, because the bias never held within its 10 mV band.
 
 ## Simulation time
 

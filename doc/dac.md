@@ -54,18 +54,18 @@ The first cut (50 nA units, a single 10 nA reference device under a stacked casc
 
 ## Crossings
 
-dac_glitch was run at the three crossings of the specification's ranges by `make crossings` at commit e33bce7, on the schematic, outside CI. No sign-off row holds it. The charge rule q_up + q_dn of at most 1.2 fC is the one limit.
+dac_glitch was run at the three crossings of the specification's ranges by `make crossings` on the schematic of commit 25aa283 (the degenerated cell), outside CI. No sign-off row holds it. The charge rule q_up + q_dn of at most 1.2 fC is the one limit.
 
 | Figure | Limit | ss, 0 C, 0.81 V, low R and C | ff, 70 C, 0.81 V, high R and C | tt, 27 C, 0.81 V |
 |---|---|---|---|---|
-| qglitch_fc | at most 1.2 fC | -0.003 | 0.013 | 0.020 |
-| ip_na at 0.34 / 0.45 / 0.64 V | | 15.62 / 15.62 / 15.59 | 10.90 / 10.89 / 10.85 | 12.45 / 12.45 / 12.42 |
-| in_na at 0.34 / 0.45 / 0.64 V | | 15.66 / 15.67 / 15.68 | 11.24 / 11.30 / 11.37 | 12.49 / 12.51 / 12.54 |
-| idiff_na | | 62.58 | 44.37 | 49.92 |
+| qglitch_fc | at most 1.2 fC | -0.004 | 0.018 | 0.006 |
+| ip_na at 0.34 / 0.45 / 0.64 V | | 15.67 / 15.67 / 15.66 | 11.03 / 11.02 / 11.01 | 12.51 / 12.51 / 12.50 |
+| in_na at 0.34 / 0.45 / 0.64 V | | 15.66 / 15.67 / 15.68 | 11.13 / 11.16 / 11.22 | 12.49 / 12.51 / 12.53 |
+| idiff_na | | 62.67 | 44.37 | 50.03 |
 
-The charge rule holds with a wide margin at every crossing. The unit currents follow I_b, which the startup bench puts at 62.6 nA, 44.1 nA and 49.9 nA at the three crossings (bias note), so the ideal unit currents are about 15.7, 11.0 and 12.5 nA.
+The charge rule holds with a wide margin at every crossing. The unit currents follow I_b, which the startup bench puts at 62.7, 44.2 and 50.0 nA at the three crossings (bias note), so the ideal unit currents are about 15.7, 11.1 and 12.5 nA.
 
-The ff crossing at 0.81 V is where the two units differ most. The NMOS unit runs 3.8% above the PMOS unit at 0.45 V (2.0% at ff_hot), and it grows by 1.2% from 0.34 V to 0.64 V on the summing node (0.9% at ff_hot). This is the drain-voltage effect of the NMOS unit's cascode described above, at a lower reference current and a lower supply. The span follows the sum of the two units, which is 22.19 nA at 0.45 V, about 0.6% above 2.5 times I_b/5 with I_b taken from the startup bench. At 90% of a 400 mV swing that would lower the code by about 0.5 LSB. The sum moves by only 0.36% over the whole sweep, because the PMOS unit falls slightly where the NMOS unit rises. Between the reset level and a 90% signal level the summing nodes move by about 0.18 V, which changes the span by 0.2% and the code by about 0.1 LSB. Both are estimates from the unit currents, since no channel frame was run at the crossings, and the model should carry them at this crossing.
+The ff crossing at 0.81 V is still where the two units differ most: the NMOS unit runs 1.3% above the PMOS unit at 0.45 V and grows by 0.8% from 0.34 V to 0.64 V on the summing node, against 3.8% and 1.2% with the undegenerated cell (`make crossings` at commit e33bce7). This is the drain-voltage effect of the NMOS unit's cascode at a low reference current and a low supply. The span follows the sum of the two units, which is within 0.3% of 2.5 times I_b/5 there.
 
 ## Design failures met
 
