@@ -121,6 +121,8 @@ cmfb_loop and cm_settle were run at the three crossings of the specification's r
 | cmfb_loop sink, source at 50 mV, nA per side | | 190, 202 | 68, 65 | 141, 155 |
 | cmfb_loop supply current (operating point), nA | | 94.1 | 80.0 | 81.7 |
 
+With the degenerated bias (`make crossings` on the schematic of commit 25aa283) cm_settle gave +0.77, -24.3 and -2.8 mV at the ss, ff and tt crossings, within 1 mV of the figures above, and channel_startup at the ff crossing ended with the output CM 18 mV below vdd/2 and still rising (channel note, Crossings).
+
 The ff crossing meets the cm_settle row with 6.3 mV to spare, and these figures are within 1 mV of the hand runs of commit 532f541. A hand copy of cm_settle that writes the CM and the column (tools/sim at ff, 70 C, 0.81 V, commit e33bce7) shows what the margin is made of. After row select the CM rises to +42 mV and the sinks bring it back to +3 mV by the end of the reset. After the transfer it falls to -37 mV at 45 us and climbs back at only about 0.6 mV/us, to -28.7 mV at 60 us and -24 mV at the end of the reset, still moving. With CL and Cint (about 8 pF a side) that rate is a net source current near 5 nA a side. The weak PMOS side described under Open issues is the cause. The conversion would therefore start with the CM still rising by about 1 mV a cycle, which is the case that the cm_settle row was written against. The sources should be made as strong as the sinks at this crossing.
 
 ## Open issues
