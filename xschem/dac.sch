@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-P 4 5 0 -1000 1720 -1000 1720 980 0 980 0 -1000 {}
+P 4 5 0 -1000 2240 -1000 2240 980 0 980 0 -1000 {}
 T {dac: one-bit cascoded current-steering DAC, I_D = 12.5 nA a side} 40 -990 0 0 0.4 0.4 {}
 T {PMOS reference on vddh,
 self-cascoded diode sunk by irefp} 40 -960 0 0 0.3 0.3 {}
@@ -13,7 +13,16 @@ T {level shifter to vddh} 820 -960 0 0 0.3 0.3 {}
 T {NMOS reference on irefn} 40 940 0 0 0.3 0.3 {}
 T {NMOS unit and steering} 560 940 0 0 0.3 0.3 {}
 T {NMOS switch drivers on vdd} 820 60 0 0 0.3 0.3 {}
-T {wire-load estimates} 1160 300 0 0 0.3 0.3 {}
+T {wire-load estimates} 1660 300 0 0 0.3 0.3 {}
+T {common-mode sinks} 1160 -470 0 0 0.3 0.3 {}
+T {A steady 7.3 nA (tt) from each summing node
+sets both 88 mV (I Rin) below (vinp + vinn)/2.
+At ss_cold fiota's PMOS inputs run out of tail
+headroom above a 0.55 V input CM, so the
+reset-level phase is moved down.
+Three reference copies on 7 Ru/2 units, the
+reference's 0.05 V drop at 7.5 nA; cascode
+at the unit's current density} 1160 -440 0 0 0.2 0.2 {}
 T {Ru for the reference and 4 Ru/5 for the unit,
 0.1 V of degeneration: vddh leaves room for it
 with the summing node at 0.64 V} 240 -880 0 0 0.2 0.2 {}
@@ -57,7 +66,31 @@ T {minimum inverters, the
 switch gates are a few fF} 1080 170 0 0 0.2 0.2 {}
 
 N 60 -900 1100 -900 {lab=vddh}
-N 60 900 1620 900 {lab=vss}
+N 60 900 2200 900 {lab=vss}
+N 1200 -300 1200 -230 {lab=sump}
+N 1200 -200 1230 -200 {lab=vss}
+N 1200 -170 1200 -140 {lab=cmp}
+N 1200 -110 1230 -110 {lab=vss}
+N 1200 -80 1200 -50 {lab=cmp_src}
+N 1200 10 1200 30 {lab=cmp_r1}
+N 1200 90 1200 110 {lab=cmp_r2}
+N 1200 170 1200 190 {lab=cmp_r3}
+N 1200 250 1200 270 {lab=cmp_r4}
+N 1200 330 1200 350 {lab=cmp_r5}
+N 1200 410 1200 430 {lab=cmp_r6}
+N 1200 490 1200 900 {lab=vss}
+N 1340 -300 1340 -230 {lab=sumn}
+N 1340 -200 1370 -200 {lab=vss}
+N 1340 -170 1340 -140 {lab=cmn}
+N 1340 -110 1370 -110 {lab=vss}
+N 1340 -80 1340 -50 {lab=cmn_src}
+N 1340 10 1340 30 {lab=cmn_r1}
+N 1340 90 1340 110 {lab=cmn_r2}
+N 1340 170 1340 190 {lab=cmn_r3}
+N 1340 250 1340 270 {lab=cmn_r4}
+N 1340 330 1340 350 {lab=cmn_r5}
+N 1340 410 1340 430 {lab=cmn_r6}
+N 1340 490 1340 900 {lab=vss}
 N 760 110 1060 110 {lab=vdd}
 
 N 220 -900 220 -890 {lab=vddh}
@@ -188,16 +221,18 @@ N 960 240 960 300 {lab=d}
 N 960 300 980 300 {lab=d}
 N 940 240 960 240 {lab=d}
 
-N 1180 430 1180 900 {lab=vss}
-N 1220 430 1220 900 {lab=vss}
-N 1260 430 1260 900 {lab=vss}
-N 1300 430 1300 900 {lab=vss}
-N 1340 430 1340 900 {lab=vss}
-N 1380 430 1380 900 {lab=vss}
-N 1420 430 1420 900 {lab=vss}
-N 1460 430 1460 900 {lab=vss}
-N 1500 430 1500 900 {lab=vss}
-N 1540 430 1540 900 {lab=vss}
+N 1680 430 1680 900 {lab=vss}
+N 1720 430 1720 900 {lab=vss}
+N 1760 430 1760 900 {lab=vss}
+N 1800 430 1800 900 {lab=vss}
+N 1840 430 1840 900 {lab=vss}
+N 1880 430 1880 900 {lab=vss}
+N 1920 430 1920 900 {lab=vss}
+N 1960 430 1960 900 {lab=vss}
+N 2000 430 2000 900 {lab=vss}
+N 2040 430 2040 900 {lab=vss}
+N 2080 430 2080 900 {lab=vss}
+N 2120 430 2120 900 {lab=vss}
 
 C {iopin.sym} 700 0 0 0 {name=p1 lab=sump sim_pinnumber=1}
 C {iopin.sym} 340 0 0 1 {name=p2 lab=sumn sim_pinnumber=2}
@@ -208,6 +243,34 @@ C {iopin.sym} 60 -220 0 1 {name=p6 lab=irefp sim_pinnumber=6}
 C {iopin.sym} 760 110 0 1 {name=p7 lab=vdd sim_pinnumber=7}
 C {iopin.sym} 60 -900 0 1 {name=p8 lab=vddh sim_pinnumber=8}
 C {iopin.sym} 60 900 0 1 {name=p9 lab=vss sim_pinnumber=9}
+C {lab_pin.sym} 1200 -300 0 0 {name=l90 lab=sump}
+C {lab_pin.sym} 1160 -200 0 0 {name=l91 lab=irefn}
+C {lab_pin.sym} 1230 -200 0 1 {name=l92 lab=vss}
+C {lab_pin.sym} 1160 -110 0 0 {name=l93 lab=nr}
+C {lab_pin.sym} 1230 -110 0 1 {name=l94 lab=vss}
+C {lab_wire.sym} 1200 -155 0 1 {name=l95 lab=cmp}
+C {lab_wire.sym} 1200 -65 0 1 {name=l96 lab=cmp_src}
+C {lab_wire.sym} 1200 20 0 1 {name=l97 lab=cmp_r1}
+C {lab_wire.sym} 1200 100 0 1 {name=l98 lab=cmp_r2}
+C {lab_wire.sym} 1200 180 0 1 {name=l99 lab=cmp_r3}
+C {lab_wire.sym} 1200 260 0 1 {name=l100 lab=cmp_r4}
+C {lab_wire.sym} 1200 340 0 1 {name=l101 lab=cmp_r5}
+C {lab_wire.sym} 1200 420 0 1 {name=l102 lab=cmp_r6}
+C {lab_pin.sym} 1340 -300 0 0 {name=l103 lab=sumn}
+C {lab_pin.sym} 1300 -200 0 0 {name=l104 lab=irefn}
+C {lab_pin.sym} 1370 -200 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1300 -110 0 0 {name=l106 lab=nr}
+C {lab_pin.sym} 1370 -110 0 1 {name=l107 lab=vss}
+C {lab_wire.sym} 1340 -155 0 1 {name=l108 lab=cmn}
+C {lab_wire.sym} 1340 -65 0 1 {name=l109 lab=cmn_src}
+C {lab_wire.sym} 1340 20 0 1 {name=l110 lab=cmn_r1}
+C {lab_wire.sym} 1340 100 0 1 {name=l111 lab=cmn_r2}
+C {lab_wire.sym} 1340 180 0 1 {name=l112 lab=cmn_r3}
+C {lab_wire.sym} 1340 260 0 1 {name=l113 lab=cmn_r4}
+C {lab_wire.sym} 1340 340 0 1 {name=l114 lab=cmn_r5}
+C {lab_wire.sym} 1340 420 0 1 {name=l115 lab=cmn_r6}
+C {lab_pin.sym} 2080 370 0 0 {name=l120 lab=cmp}
+C {lab_pin.sym} 2120 370 0 0 {name=l121 lab=cmn}
 C {lab_pin.sym} 260 -280 0 1 {name=l1 lab=pr_src}
 C {lab_wire.sym} 220 -330 0 1 {name=l2 lab=pr}
 C {lab_pin.sym} 560 -280 0 1 {name=l3 lab=pu_src}
@@ -236,16 +299,16 @@ C {lab_pin.sym} 780 240 0 0 {name=l25 lab=db}
 C {lab_pin.sym} 900 240 0 1 {name=l26 lab=gnp}
 C {lab_pin.sym} 940 240 0 0 {name=l27 lab=d}
 C {lab_pin.sym} 1060 240 0 1 {name=l28 lab=gnn}
-C {lab_pin.sym} 1180 370 0 0 {name=l29 lab=nr}
-C {lab_pin.sym} 1220 370 0 0 {name=l30 lab=nu}
-C {lab_pin.sym} 1260 370 0 0 {name=l31 lab=no}
-C {lab_pin.sym} 1300 370 0 0 {name=l32 lab=pr}
-C {lab_pin.sym} 1340 370 0 0 {name=l33 lab=pu}
-C {lab_pin.sym} 1380 370 0 0 {name=l34 lab=po}
-C {lab_pin.sym} 1420 370 0 0 {name=l35 lab=gnp}
-C {lab_pin.sym} 1460 370 0 0 {name=l36 lab=gnn}
-C {lab_pin.sym} 1500 370 0 0 {name=l37 lab=ha}
-C {lab_pin.sym} 1540 370 0 0 {name=l38 lab=hb}
+C {lab_pin.sym} 1680 370 0 0 {name=l29 lab=nr}
+C {lab_pin.sym} 1720 370 0 0 {name=l30 lab=nu}
+C {lab_pin.sym} 1760 370 0 0 {name=l31 lab=no}
+C {lab_pin.sym} 1800 370 0 0 {name=l32 lab=pr}
+C {lab_pin.sym} 1840 370 0 0 {name=l33 lab=pu}
+C {lab_pin.sym} 1880 370 0 0 {name=l34 lab=po}
+C {lab_pin.sym} 1920 370 0 0 {name=l35 lab=gnp}
+C {lab_pin.sym} 1960 370 0 0 {name=l36 lab=gnn}
+C {lab_pin.sym} 2000 370 0 0 {name=l37 lab=ha}
+C {lab_pin.sym} 2040 370 0 0 {name=l38 lab=hb}
 C {lab_pin.sym} 250 400 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 550 400 0 1 {name=l40 lab=vss}
 C {lab_wire.sym} 220 -820 0 1 {name=l41 lab=pr_r1}
@@ -386,6 +449,160 @@ spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 150 0 0 {name=Mnsn
 w=0.5u
 l=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -110 0 0 {name=Mcmp[1:3]
+w=1u
+l=56u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1200 -20 0 0 {name=Rcmp1
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1200 60 0 0 {name=Rcmp2
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1200 140 0 0 {name=Rcmp3
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1200 220 0 0 {name=Rcmp4
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=Rcmp5
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1200 380 0 0 {name=Rcmp6
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1200 460 0 0 {name=Rcmp7
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -200 0 0 {name=Mcmpc
+w=3u
+l=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -110 0 0 {name=Mcmn[1:3]
+w=1u
+l=56u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1340 -20 0 0 {name=Rcmn1
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1340 60 0 0 {name=Rcmn2
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1340 140 0 0 {name=Rcmn3
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1340 220 0 0 {name=Rcmn4
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1340 300 0 0 {name=Rcmn5
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1340 380 0 0 {name=Rcmn6
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/rhigh.sym} 1340 460 0 0 {name=Rcmn7
+w=0.5u
+l=308.7u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+value=1M}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -200 0 0 {name=Mcmnc
+w=3u
+l=10u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -569,33 +786,39 @@ ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {capa.sym} 1180 400 0 0 {name=Cnr
+C {capa.sym} 1680 400 0 0 {name=Cnr
 value=1f
 m=1}
-C {capa.sym} 1220 400 0 0 {name=Cnu
+C {capa.sym} 1720 400 0 0 {name=Cnu
 value=2f
 m=1}
-C {capa.sym} 1260 400 0 0 {name=Cno
+C {capa.sym} 1760 400 0 0 {name=Cno
 value=2f
 m=1}
-C {capa.sym} 1300 400 0 0 {name=Cpr
+C {capa.sym} 2080 400 0 0 {name=Ccmp
 value=1f
 m=1}
-C {capa.sym} 1340 400 0 0 {name=Cpu
+C {capa.sym} 2120 400 0 0 {name=Ccmn
+value=1f
+m=1}
+C {capa.sym} 1800 400 0 0 {name=Cpr
+value=1f
+m=1}
+C {capa.sym} 1840 400 0 0 {name=Cpu
 value=2f
 m=1}
-C {capa.sym} 1380 400 0 0 {name=Cpo
+C {capa.sym} 1880 400 0 0 {name=Cpo
 value=2f
 m=1}
-C {capa.sym} 1420 400 0 0 {name=Cgnp
+C {capa.sym} 1920 400 0 0 {name=Cgnp
 value=1f
 m=1}
-C {capa.sym} 1460 400 0 0 {name=Cgnn
+C {capa.sym} 1960 400 0 0 {name=Cgnn
 value=1f
 m=1}
-C {capa.sym} 1500 400 0 0 {name=Cha
+C {capa.sym} 2000 400 0 0 {name=Cha
 value=1f
 m=1}
-C {capa.sym} 1540 400 0 0 {name=Chb
+C {capa.sym} 2040 400 0 0 {name=Chb
 value=1f
 m=1}

@@ -18,6 +18,10 @@ Over the 30 seeds of the columns bench the NMOS ratio spreads by 0.44% and the P
 
 The NMOS switches (w = 0.5 um, l = 0.5 um) are driven by minimum inverters on vdd (gnp from db, gnn from d). The PMOS switches take vddh-level gates from a cross-coupled level shifter inside the cell (ha low when d = 1, hb low when d = 0). The two halves of each driver are identical, so a rising and a falling transition inject mirror-image charge and their sum cancels. We measure that sum against ideal steps placed at the 50% crossings of d, so any delay that differs between rising and falling edges also shows up.
 
+## Common-mode sinks
+
+Each summing node also carries a steady sink of about 7.3 nA (tt), mirrored from the NMOS reference: three reference copies on seven Ru/2 units, which drop the reference's 0.05 V at 7.5 nA, under a cascode (w = 3 um, l = 10 um) at the unit's current density. The two sinks pull both summing nodes by about 88 mV (I Rin) below the middle of vinp and vinn. At ss_cold fiota's PMOS inputs run out of tail headroom above an input CM of about 0.55 V, and without the sinks the summing nodes sit near 0.60 V while the reset level is converted. The sinks cancel in the difference, apart from their mismatch, which is an offset that CDS removes.
+
 ## Schematic
 
 The cell is drawn in xschem/dac.sch, the source of its netlist. The PMOS reference and the PMOS unit with its switches take the top half, on vddh, and the NMOS reference and unit the bottom half, on vss, with the references on the left and the units beside them, so each mirror and cascode is wired gate to gate. The degeneration strings hang from vddh above the PMOS copies and below the NMOS copies down to vss. The level shifter and the NMOS switch drivers sit on the right, and the wire-load estimates at the bottom right. The copies of each reference and unit are one instance array (Mnu[1:5] gives XMnu[1] to XMnu[5]), so every copy is still its own device with its own mismatch draw. The instances stand in the schematic file in the order of the typed netlist, for a reason given under the design failures.
