@@ -33,6 +33,16 @@ XMnc5 no irefn nu vss sg13_lv_nmos w=1u l=10u ng=1 m=1
 XMnsp sump gnp no vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XMnsn sumn gnn no vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 
+* common-mode sinks
+* A steady 7.5 nA (tt) from each summing node sets both 90 mV (I Rin) below (vinp + vinn)/2. At
+* ss_cold fiota's PMOS inputs run out of tail headroom above a 0.55 V input CM, and the loop then
+* lags the DAC by a cycle, so the reset-level phase (summing nodes near 0.60 V) is moved down.
+* a third of the unit copy's length for three times its current
+XMcmp cmp nr vss vss sg13_lv_nmos w=1u l=27u ng=1 m=1
+* cascode at the unit's current density
+XMcmpc sump irefn cmp vss sg13_lv_nmos w=3u l=10u ng=1 m=1
+XMcmn cmn nr vss vss sg13_lv_nmos w=1u l=27u ng=1 m=1
+XMcmnc sumn irefn cmn vss sg13_lv_nmos w=3u l=10u ng=1 m=1
 * PMOS reference on vddh, self-cascoded diode sunk by irefp
 * four copies of the unit's composite device, so a unit of five copies carries 12.5 nA
 * top 5x weaker than bottom
@@ -82,6 +92,8 @@ XMld hb ha vddh vddh sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
 Cnr nr vss 1f
 Cnu nu vss 2f
 Cno no vss 2f
+Ccmp cmp vss 1f
+Ccmn cmn vss 1f
 Cpr pr vss 1f
 Cpu pu vss 2f
 Cpo po vss 2f
