@@ -34,15 +34,19 @@ XMnsp sump gnp no vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XMnsn sumn gnn no vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 
 * common-mode sinks
-* A steady 7.5 nA (tt) from each summing node sets both 90 mV (I Rin) below (vinp + vinn)/2. At
-* ss_cold fiota's PMOS inputs run out of tail headroom above a 0.55 V input CM, and the loop then
-* lags the DAC by a cycle, so the reset-level phase (summing nodes near 0.60 V) is moved down.
-* a third of the unit copy's length for three times its current
-XMcmp cmp nr vss vss sg13_lv_nmos w=1u l=27u ng=1 m=1
-* cascode at the unit's current density
-XMcmpc sump irefn cmp vss sg13_lv_nmos w=3u l=10u ng=1 m=1
-XMcmn cmn nr vss vss sg13_lv_nmos w=1u l=27u ng=1 m=1
-XMcmnc sumn irefn cmn vss sg13_lv_nmos w=3u l=10u ng=1 m=1
+* Two unit copies a side sink 2 I_D/5 = 5 nA (tt) from each summing node, which sets both 60 mV
+* (I Rin, a resistor ratio) below (vinp + vinn)/2 at every corner. At ss_cold fiota's PMOS inputs
+* run out of tail headroom above a 0.55 V input CM, and the loop then lags the DAC by a cycle.
+* A single 1 x 27 um device gave 2.9 nA at ss_cold and 8.8 nA at ff_hot instead.
+XMcmp1 cmp nr vss vss sg13_lv_nmos w=1u l=80u ng=1 m=1
+XMcmp2 cmp nr vss vss sg13_lv_nmos w=1u l=80u ng=1 m=1
+* cascodes as the unit's
+XMcmpc1 sump irefn cmp vss sg13_lv_nmos w=1u l=10u ng=1 m=1
+XMcmpc2 sump irefn cmp vss sg13_lv_nmos w=1u l=10u ng=1 m=1
+XMcmn1 cmn nr vss vss sg13_lv_nmos w=1u l=80u ng=1 m=1
+XMcmn2 cmn nr vss vss sg13_lv_nmos w=1u l=80u ng=1 m=1
+XMcmnc1 sumn irefn cmn vss sg13_lv_nmos w=1u l=10u ng=1 m=1
+XMcmnc2 sumn irefn cmn vss sg13_lv_nmos w=1u l=10u ng=1 m=1
 * PMOS reference on vddh, self-cascoded diode sunk by irefp
 * four copies of the unit's composite device, so a unit of five copies carries 12.5 nA
 * top 5x weaker than bottom
