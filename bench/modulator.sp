@@ -2,8 +2,9 @@ One conversion phase of the modulator, decisions counted at the 129 edges after 
 
 .param col_level=0.70 neg_level=0.50
 
-* gear and reltol as in the channel frames; the step is bounded at 50 ns, because a long step
+* gear and reltol as in the channel frames. The step is bounded at 10 ns, because a long step
 * that carries a chain inverter through its threshold stops the run with 'timestep too small'
+* (at 50 ns, ss_cold runs stopped at 22.5 us and 198.5 us).
 .option method=gear reltol=1e-4 chgtol=1e-15
 
 vvdd vdd 0 {vdd}
@@ -17,10 +18,12 @@ xbias vref rb irefn irefp ncol nstarve pstarve vdd 0 bias
 xcolload colhold ncol 0 colload
 vcolhold colhold 0 0.7
 
-* Column held at col_level through 100 kOhm, about the pixel's output resistance, on the 2 pF line.
+* Column at col_level through 100 kOhm, about the pixel's output resistance, on the 2 pF line. It
+* comes up from 12 mV at 2 us, as row select brings it up 30 us before the first conversion of a
+* frame. A column held from the operating point counted 107 at ss_cold where the frame counted 105.
 * The negative input has a source of its own, so that the input CM can move at a fixed input
 * difference. At neg_level = 0.5 V it stands for the reference as the channel wires it.
-vcol col_source 0 {col_level}
+vcol col_source 0 pwl(0 0.012 2u 0.012 2.1u {col_level})
 rcol col_source col 100k
 ccol col 0 2p
 vneg neg_source 0 {neg_level}
@@ -64,26 +67,53 @@ cdout dout 0 3f
 .csparam logic_level={vddd}
 .csparam stop_time=291u
 .csparam t_zero=32.5u
+.csparam col_level={col_level}
+.csparam neg_level={neg_level}
 
 .ic v(xcore.xota.clp)={vdd/2} v(xcore.xota.cln)={vdd/2} v(xcore.xota.q)=0
 .save v(col) v(neg) v(sump) v(sumn) v(outp) v(outn) v(dout) i(vvdd) i(vvddh)
 
 .control
-tran 10n $&stop_time 0 50n
+tran 10n $&stop_time 0 10n
 let period = 2u
 let t0 = t_zero
 let t128 = t0 + 128 * period
 let half = logic_level / 2
 
+* The longest run of equal decisions shows a loop that lags the DAC. An exact first-order loop
+* never repeats its rarer decision, and a run of n of them leaves a residue of up to n counts.
+
 * count of dout high at t1 to t129, the decisions taken at t0 to t128
 let count = 0
+let run_length = 0
+let longest_rare = 0
 let k = 1
 while k <= 129
   let tk = t0 + k * period
   let level = 0
   meas tran level find v(dout) at=$&tk
+  let bit = 0
   if level > half
+    let bit = 1
     let count = count + 1
+  end
+  let rare = 0
+  if bit = 0
+    if col_level >= neg_level
+      let rare = 1
+    end
+  else
+    if col_level < neg_level
+      let rare = 1
+    end
+  end
+  if rare = 1
+    let run_length = run_length + 1
+    if run_length > longest_rare
+      let longest_rare = run_length
+    end
+  else
+    let run_length = 0
   end
   let k = k + 1
 end
@@ -125,7 +155,14 @@ let sum_diff_uv = 1e6 * smdiff
 let out_cm_v = ocm
 let ivdd_na = -1e9 * idd
 let ivddh_na = -1e9 * iddh
+let tend = t0 + 129 * period
+let state_end = 1e30
+let outdiff = v(outp) - v(outn)
+meas tran state_end find outdiff at=$&tend
+let state_end_mv = 1000 * state_end
 echo "count = $&count"
+echo "longest_rare_run = $&longest_rare"
+echo "state_end_mv = $&state_end_mv"
 echo "ideal = $&ideal"
 echo "count_error = $&count_error"
 echo "sum_error_counts = $&sum_error_counts"

@@ -33,20 +33,6 @@ XMnc5 no irefn nu vss sg13_lv_nmos w=1u l=10u ng=1 m=1
 XMnsp sump gnp no vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 XMnsn sumn gnn no vss sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1
 
-* common-mode sinks
-* Two unit copies a side sink 2 I_D/5 = 5 nA (tt) from each summing node, which sets both 60 mV
-* (I Rin, a resistor ratio) below (vinp + vinn)/2 at every corner. At ss_cold fiota's PMOS inputs
-* run out of tail headroom above a 0.55 V input CM, and the loop then lags the DAC by a cycle.
-* A single 1 x 27 um device gave 2.9 nA at ss_cold and 8.8 nA at ff_hot instead.
-XMcmp1 cmp nr vss vss sg13_lv_nmos w=1u l=80u ng=1 m=1
-XMcmp2 cmp nr vss vss sg13_lv_nmos w=1u l=80u ng=1 m=1
-* cascodes as the unit's
-XMcmpc1 sump irefn cmp vss sg13_lv_nmos w=1u l=10u ng=1 m=1
-XMcmpc2 sump irefn cmp vss sg13_lv_nmos w=1u l=10u ng=1 m=1
-XMcmn1 cmn nr vss vss sg13_lv_nmos w=1u l=80u ng=1 m=1
-XMcmn2 cmn nr vss vss sg13_lv_nmos w=1u l=80u ng=1 m=1
-XMcmnc1 sumn irefn cmn vss sg13_lv_nmos w=1u l=10u ng=1 m=1
-XMcmnc2 sumn irefn cmn vss sg13_lv_nmos w=1u l=10u ng=1 m=1
 * PMOS reference on vddh, self-cascoded diode sunk by irefp
 * four copies of the unit's composite device, so a unit of five copies carries 12.5 nA
 * top 5x weaker than bottom
@@ -96,8 +82,6 @@ XMld hb ha vddh vddh sg13_lv_pmos w=0.22u l=0.5u ng=1 m=1
 Cnr nr vss 1f
 Cnu nu vss 2f
 Cno no vss 2f
-Ccmp cmp vss 1f
-Ccmn cmn vss 1f
 Cpr pr vss 1f
 Cpu pu vss 2f
 Cpo po vss 2f

@@ -239,469 +239,369 @@ C {lab_pin.sym} 440 750 0 0 {name=l_Mnsn_20_-30 lab=sumn}
 C {lab_pin.sym} 400 780 0 0 {name=l_Mnsn_-20_0 lab=gnn}
 C {lab_pin.sym} 440 810 0 0 {name=l_Mnsn_20_30 lab=no}
 C {lab_pin.sym} 440 780 0 0 {name=l_Mnsn_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 780 0 0 {name=Mcmp1
-w=1u
-l=80u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 860 750 0 0 {name=l_Mcmp1_20_-30 lab=cmp}
-C {lab_pin.sym} 820 780 0 0 {name=l_Mcmp1_-20_0 lab=nr}
-C {lab_pin.sym} 860 810 0 0 {name=l_Mcmp1_20_30 lab=vss}
-C {lab_pin.sym} 860 780 0 0 {name=l_Mcmp1_20_0 lab=vss}
-T {common-mode sinks Two unit copies a side sink 2 I_D/5 = 5 nA (tt) from each summing node, which sets both 60 mV (I Rin, a resistor ratio) below (vinp + vinn)/2 at every corner. At ss_cold fiota's PMOS inputs run out of tail headroom above a 0.55 V input CM, and the loop then lags the DAC by a cycle. A single 1 x 27 um device gave 2.9 nA at ss_cold and 8.8 nA at ff_hot instead.} 880 705 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 780 0 0 {name=Mcmp2
-w=1u
-l=80u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1280 750 0 0 {name=l_Mcmp2_20_-30 lab=cmp}
-C {lab_pin.sym} 1240 780 0 0 {name=l_Mcmp2_-20_0 lab=nr}
-C {lab_pin.sym} 1280 810 0 0 {name=l_Mcmp2_20_30 lab=vss}
-C {lab_pin.sym} 1280 780 0 0 {name=l_Mcmp2_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 780 0 0 {name=Mcmpc1
-w=1u
-l=10u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1700 750 0 0 {name=l_Mcmpc1_20_-30 lab=sump}
-C {lab_pin.sym} 1660 780 0 0 {name=l_Mcmpc1_-20_0 lab=irefn}
-C {lab_pin.sym} 1700 810 0 0 {name=l_Mcmpc1_20_30 lab=cmp}
-C {lab_pin.sym} 1700 780 0 0 {name=l_Mcmpc1_20_0 lab=vss}
-T {cascodes as the unit's} 1720 705 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 780 0 0 {name=Mcmpc2
-w=1u
-l=10u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 2120 750 0 0 {name=l_Mcmpc2_20_-30 lab=sump}
-C {lab_pin.sym} 2080 780 0 0 {name=l_Mcmpc2_-20_0 lab=irefn}
-C {lab_pin.sym} 2120 810 0 0 {name=l_Mcmpc2_20_30 lab=cmp}
-C {lab_pin.sym} 2120 780 0 0 {name=l_Mcmpc2_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=Mcmn1
-w=1u
-l=80u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 0 {name=l_Mcmn1_20_-30 lab=cmn}
-C {lab_pin.sym} -20 1040 0 0 {name=l_Mcmn1_-20_0 lab=nr}
-C {lab_pin.sym} 20 1070 0 0 {name=l_Mcmn1_20_30 lab=vss}
-C {lab_pin.sym} 20 1040 0 0 {name=l_Mcmn1_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1040 0 0 {name=Mcmn2
-w=1u
-l=80u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 440 1010 0 0 {name=l_Mcmn2_20_-30 lab=cmn}
-C {lab_pin.sym} 400 1040 0 0 {name=l_Mcmn2_-20_0 lab=nr}
-C {lab_pin.sym} 440 1070 0 0 {name=l_Mcmn2_20_30 lab=vss}
-C {lab_pin.sym} 440 1040 0 0 {name=l_Mcmn2_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 1040 0 0 {name=Mcmnc1
-w=1u
-l=10u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 860 1010 0 0 {name=l_Mcmnc1_20_-30 lab=sumn}
-C {lab_pin.sym} 820 1040 0 0 {name=l_Mcmnc1_-20_0 lab=irefn}
-C {lab_pin.sym} 860 1070 0 0 {name=l_Mcmnc1_20_30 lab=cmn}
-C {lab_pin.sym} 860 1040 0 0 {name=l_Mcmnc1_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1040 0 0 {name=Mcmnc2
-w=1u
-l=10u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 1280 1010 0 0 {name=l_Mcmnc2_20_-30 lab=sumn}
-C {lab_pin.sym} 1240 1040 0 0 {name=l_Mcmnc2_-20_0 lab=irefn}
-C {lab_pin.sym} 1280 1070 0 0 {name=l_Mcmnc2_20_30 lab=cmn}
-C {lab_pin.sym} 1280 1040 0 0 {name=l_Mcmnc2_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1040 0 0 {name=Mprt1
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 780 0 0 {name=Mprt1
 w=1u
 l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 1070 0 0 {name=l_Mprt1_20_30 lab=irefp}
-C {lab_pin.sym} 1660 1040 0 0 {name=l_Mprt1_-20_0 lab=irefp}
-C {lab_pin.sym} 1700 1010 0 0 {name=l_Mprt1_20_-30 lab=pr}
-C {lab_pin.sym} 1700 1040 0 0 {name=l_Mprt1_20_0 lab=vddh}
-T {PMOS reference on vddh, self-cascoded diode sunk by irefp four copies of the unit's composite device, so a unit of five copies carries 12.5 nA top 5x weaker than bottom} 1720 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1040 0 0 {name=Mprt2
+C {lab_pin.sym} 860 810 0 0 {name=l_Mprt1_20_30 lab=irefp}
+C {lab_pin.sym} 820 780 0 0 {name=l_Mprt1_-20_0 lab=irefp}
+C {lab_pin.sym} 860 750 0 0 {name=l_Mprt1_20_-30 lab=pr}
+C {lab_pin.sym} 860 780 0 0 {name=l_Mprt1_20_0 lab=vddh}
+T {PMOS reference on vddh, self-cascoded diode sunk by irefp four copies of the unit's composite device, so a unit of five copies carries 12.5 nA top 5x weaker than bottom} 880 705 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 780 0 0 {name=Mprt2
 w=1u
 l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2120 1070 0 0 {name=l_Mprt2_20_30 lab=irefp}
-C {lab_pin.sym} 2080 1040 0 0 {name=l_Mprt2_-20_0 lab=irefp}
-C {lab_pin.sym} 2120 1010 0 0 {name=l_Mprt2_20_-30 lab=pr}
-C {lab_pin.sym} 2120 1040 0 0 {name=l_Mprt2_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=Mprt3
+C {lab_pin.sym} 1280 810 0 0 {name=l_Mprt2_20_30 lab=irefp}
+C {lab_pin.sym} 1240 780 0 0 {name=l_Mprt2_-20_0 lab=irefp}
+C {lab_pin.sym} 1280 750 0 0 {name=l_Mprt2_20_-30 lab=pr}
+C {lab_pin.sym} 1280 780 0 0 {name=l_Mprt2_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 780 0 0 {name=Mprt3
 w=1u
 l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 1330 0 0 {name=l_Mprt3_20_30 lab=irefp}
-C {lab_pin.sym} -20 1300 0 0 {name=l_Mprt3_-20_0 lab=irefp}
-C {lab_pin.sym} 20 1270 0 0 {name=l_Mprt3_20_-30 lab=pr}
-C {lab_pin.sym} 20 1300 0 0 {name=l_Mprt3_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1300 0 0 {name=Mprt4
+C {lab_pin.sym} 1700 810 0 0 {name=l_Mprt3_20_30 lab=irefp}
+C {lab_pin.sym} 1660 780 0 0 {name=l_Mprt3_-20_0 lab=irefp}
+C {lab_pin.sym} 1700 750 0 0 {name=l_Mprt3_20_-30 lab=pr}
+C {lab_pin.sym} 1700 780 0 0 {name=l_Mprt3_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 780 0 0 {name=Mprt4
 w=1u
 l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 440 1330 0 0 {name=l_Mprt4_20_30 lab=irefp}
-C {lab_pin.sym} 400 1300 0 0 {name=l_Mprt4_-20_0 lab=irefp}
-C {lab_pin.sym} 440 1270 0 0 {name=l_Mprt4_20_-30 lab=pr}
-C {lab_pin.sym} 440 1300 0 0 {name=l_Mprt4_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1300 0 0 {name=Mprb1
+C {lab_pin.sym} 2120 810 0 0 {name=l_Mprt4_20_30 lab=irefp}
+C {lab_pin.sym} 2080 780 0 0 {name=l_Mprt4_-20_0 lab=irefp}
+C {lab_pin.sym} 2120 750 0 0 {name=l_Mprt4_20_-30 lab=pr}
+C {lab_pin.sym} 2120 780 0 0 {name=l_Mprt4_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=Mprb1
 w=1u
 l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 860 1330 0 0 {name=l_Mprb1_20_30 lab=pr}
-C {lab_pin.sym} 820 1300 0 0 {name=l_Mprb1_-20_0 lab=irefp}
-C {lab_pin.sym} 860 1270 0 0 {name=l_Mprb1_20_-30 lab=vddh}
-C {lab_pin.sym} 860 1300 0 0 {name=l_Mprb1_20_0 lab=vddh}
-T {bottom, composite L 48u, 2.5 nA a copy, 1 um wide for a 0.5% ratio spread} 880 1225 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1300 0 0 {name=Mprb2
+C {lab_pin.sym} 20 1070 0 0 {name=l_Mprb1_20_30 lab=pr}
+C {lab_pin.sym} -20 1040 0 0 {name=l_Mprb1_-20_0 lab=irefp}
+C {lab_pin.sym} 20 1010 0 0 {name=l_Mprb1_20_-30 lab=vddh}
+C {lab_pin.sym} 20 1040 0 0 {name=l_Mprb1_20_0 lab=vddh}
+T {bottom, composite L 48u, 2.5 nA a copy, 1 um wide for a 0.5% ratio spread} 40 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1040 0 0 {name=Mprb2
 w=1u
 l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1280 1330 0 0 {name=l_Mprb2_20_30 lab=pr}
-C {lab_pin.sym} 1240 1300 0 0 {name=l_Mprb2_-20_0 lab=irefp}
-C {lab_pin.sym} 1280 1270 0 0 {name=l_Mprb2_20_-30 lab=vddh}
-C {lab_pin.sym} 1280 1300 0 0 {name=l_Mprb2_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1300 0 0 {name=Mprb3
+C {lab_pin.sym} 440 1070 0 0 {name=l_Mprb2_20_30 lab=pr}
+C {lab_pin.sym} 400 1040 0 0 {name=l_Mprb2_-20_0 lab=irefp}
+C {lab_pin.sym} 440 1010 0 0 {name=l_Mprb2_20_-30 lab=vddh}
+C {lab_pin.sym} 440 1040 0 0 {name=l_Mprb2_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1040 0 0 {name=Mprb3
 w=1u
 l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 1330 0 0 {name=l_Mprb3_20_30 lab=pr}
-C {lab_pin.sym} 1660 1300 0 0 {name=l_Mprb3_-20_0 lab=irefp}
-C {lab_pin.sym} 1700 1270 0 0 {name=l_Mprb3_20_-30 lab=vddh}
-C {lab_pin.sym} 1700 1300 0 0 {name=l_Mprb3_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1300 0 0 {name=Mprb4
+C {lab_pin.sym} 860 1070 0 0 {name=l_Mprb3_20_30 lab=pr}
+C {lab_pin.sym} 820 1040 0 0 {name=l_Mprb3_-20_0 lab=irefp}
+C {lab_pin.sym} 860 1010 0 0 {name=l_Mprb3_20_-30 lab=vddh}
+C {lab_pin.sym} 860 1040 0 0 {name=l_Mprb3_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1040 0 0 {name=Mprb4
 w=1u
 l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2120 1330 0 0 {name=l_Mprb4_20_30 lab=pr}
-C {lab_pin.sym} 2080 1300 0 0 {name=l_Mprb4_-20_0 lab=irefp}
-C {lab_pin.sym} 2120 1270 0 0 {name=l_Mprb4_20_-30 lab=vddh}
-C {lab_pin.sym} 2120 1300 0 0 {name=l_Mprb4_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=Mpub1
+C {lab_pin.sym} 1280 1070 0 0 {name=l_Mprb4_20_30 lab=pr}
+C {lab_pin.sym} 1240 1040 0 0 {name=l_Mprb4_-20_0 lab=irefp}
+C {lab_pin.sym} 1280 1010 0 0 {name=l_Mprb4_20_-30 lab=vddh}
+C {lab_pin.sym} 1280 1040 0 0 {name=l_Mprb4_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1040 0 0 {name=Mpub1
 w=1u
 l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 1590 0 0 {name=l_Mpub1_20_30 lab=pu}
-C {lab_pin.sym} -20 1560 0 0 {name=l_Mpub1_-20_0 lab=irefp}
-C {lab_pin.sym} 20 1530 0 0 {name=l_Mpub1_20_-30 lab=vddh}
-C {lab_pin.sym} 20 1560 0 0 {name=l_Mpub1_20_0 lab=vddh}
-T {PMOS unit, 5 copies against the reference's 4 for I_D = 12.5 nA} 40 1485 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1560 0 0 {name=Mpub2
+C {lab_pin.sym} 1700 1070 0 0 {name=l_Mpub1_20_30 lab=pu}
+C {lab_pin.sym} 1660 1040 0 0 {name=l_Mpub1_-20_0 lab=irefp}
+C {lab_pin.sym} 1700 1010 0 0 {name=l_Mpub1_20_-30 lab=vddh}
+C {lab_pin.sym} 1700 1040 0 0 {name=l_Mpub1_20_0 lab=vddh}
+T {PMOS unit, 5 copies against the reference's 4 for I_D = 12.5 nA} 1720 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1040 0 0 {name=Mpub2
 w=1u
 l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 440 1590 0 0 {name=l_Mpub2_20_30 lab=pu}
-C {lab_pin.sym} 400 1560 0 0 {name=l_Mpub2_-20_0 lab=irefp}
-C {lab_pin.sym} 440 1530 0 0 {name=l_Mpub2_20_-30 lab=vddh}
-C {lab_pin.sym} 440 1560 0 0 {name=l_Mpub2_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1560 0 0 {name=Mpub3
+C {lab_pin.sym} 2120 1070 0 0 {name=l_Mpub2_20_30 lab=pu}
+C {lab_pin.sym} 2080 1040 0 0 {name=l_Mpub2_-20_0 lab=irefp}
+C {lab_pin.sym} 2120 1010 0 0 {name=l_Mpub2_20_-30 lab=vddh}
+C {lab_pin.sym} 2120 1040 0 0 {name=l_Mpub2_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=Mpub3
 w=1u
 l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 860 1590 0 0 {name=l_Mpub3_20_30 lab=pu}
-C {lab_pin.sym} 820 1560 0 0 {name=l_Mpub3_-20_0 lab=irefp}
-C {lab_pin.sym} 860 1530 0 0 {name=l_Mpub3_20_-30 lab=vddh}
-C {lab_pin.sym} 860 1560 0 0 {name=l_Mpub3_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1560 0 0 {name=Mpub4
+C {lab_pin.sym} 20 1330 0 0 {name=l_Mpub3_20_30 lab=pu}
+C {lab_pin.sym} -20 1300 0 0 {name=l_Mpub3_-20_0 lab=irefp}
+C {lab_pin.sym} 20 1270 0 0 {name=l_Mpub3_20_-30 lab=vddh}
+C {lab_pin.sym} 20 1300 0 0 {name=l_Mpub3_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1300 0 0 {name=Mpub4
 w=1u
 l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1280 1590 0 0 {name=l_Mpub4_20_30 lab=pu}
-C {lab_pin.sym} 1240 1560 0 0 {name=l_Mpub4_-20_0 lab=irefp}
-C {lab_pin.sym} 1280 1530 0 0 {name=l_Mpub4_20_-30 lab=vddh}
-C {lab_pin.sym} 1280 1560 0 0 {name=l_Mpub4_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1560 0 0 {name=Mpub5
+C {lab_pin.sym} 440 1330 0 0 {name=l_Mpub4_20_30 lab=pu}
+C {lab_pin.sym} 400 1300 0 0 {name=l_Mpub4_-20_0 lab=irefp}
+C {lab_pin.sym} 440 1270 0 0 {name=l_Mpub4_20_-30 lab=vddh}
+C {lab_pin.sym} 440 1300 0 0 {name=l_Mpub4_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1300 0 0 {name=Mpub5
 w=1u
 l=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 1590 0 0 {name=l_Mpub5_20_30 lab=pu}
-C {lab_pin.sym} 1660 1560 0 0 {name=l_Mpub5_-20_0 lab=irefp}
-C {lab_pin.sym} 1700 1530 0 0 {name=l_Mpub5_20_-30 lab=vddh}
-C {lab_pin.sym} 1700 1560 0 0 {name=l_Mpub5_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1560 0 0 {name=Mput1
+C {lab_pin.sym} 860 1330 0 0 {name=l_Mpub5_20_30 lab=pu}
+C {lab_pin.sym} 820 1300 0 0 {name=l_Mpub5_-20_0 lab=irefp}
+C {lab_pin.sym} 860 1270 0 0 {name=l_Mpub5_20_-30 lab=vddh}
+C {lab_pin.sym} 860 1300 0 0 {name=l_Mpub5_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1300 0 0 {name=Mput1
 w=1u
 l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2120 1590 0 0 {name=l_Mput1_20_30 lab=po}
-C {lab_pin.sym} 2080 1560 0 0 {name=l_Mput1_-20_0 lab=irefp}
-C {lab_pin.sym} 2120 1530 0 0 {name=l_Mput1_20_-30 lab=pu}
-C {lab_pin.sym} 2120 1560 0 0 {name=l_Mput1_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=Mput2
+C {lab_pin.sym} 1280 1330 0 0 {name=l_Mput1_20_30 lab=po}
+C {lab_pin.sym} 1240 1300 0 0 {name=l_Mput1_-20_0 lab=irefp}
+C {lab_pin.sym} 1280 1270 0 0 {name=l_Mput1_20_-30 lab=pu}
+C {lab_pin.sym} 1280 1300 0 0 {name=l_Mput1_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1300 0 0 {name=Mput2
 w=1u
 l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 1850 0 0 {name=l_Mput2_20_30 lab=po}
-C {lab_pin.sym} -20 1820 0 0 {name=l_Mput2_-20_0 lab=irefp}
-C {lab_pin.sym} 20 1790 0 0 {name=l_Mput2_20_-30 lab=pu}
-C {lab_pin.sym} 20 1820 0 0 {name=l_Mput2_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1820 0 0 {name=Mput3
+C {lab_pin.sym} 1700 1330 0 0 {name=l_Mput2_20_30 lab=po}
+C {lab_pin.sym} 1660 1300 0 0 {name=l_Mput2_-20_0 lab=irefp}
+C {lab_pin.sym} 1700 1270 0 0 {name=l_Mput2_20_-30 lab=pu}
+C {lab_pin.sym} 1700 1300 0 0 {name=l_Mput2_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1300 0 0 {name=Mput3
 w=1u
 l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 440 1850 0 0 {name=l_Mput3_20_30 lab=po}
-C {lab_pin.sym} 400 1820 0 0 {name=l_Mput3_-20_0 lab=irefp}
-C {lab_pin.sym} 440 1790 0 0 {name=l_Mput3_20_-30 lab=pu}
-C {lab_pin.sym} 440 1820 0 0 {name=l_Mput3_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 1820 0 0 {name=Mput4
+C {lab_pin.sym} 2120 1330 0 0 {name=l_Mput3_20_30 lab=po}
+C {lab_pin.sym} 2080 1300 0 0 {name=l_Mput3_-20_0 lab=irefp}
+C {lab_pin.sym} 2120 1270 0 0 {name=l_Mput3_20_-30 lab=pu}
+C {lab_pin.sym} 2120 1300 0 0 {name=l_Mput3_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=Mput4
 w=1u
 l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 860 1850 0 0 {name=l_Mput4_20_30 lab=po}
-C {lab_pin.sym} 820 1820 0 0 {name=l_Mput4_-20_0 lab=irefp}
-C {lab_pin.sym} 860 1790 0 0 {name=l_Mput4_20_-30 lab=pu}
-C {lab_pin.sym} 860 1820 0 0 {name=l_Mput4_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1820 0 0 {name=Mput5
+C {lab_pin.sym} 20 1590 0 0 {name=l_Mput4_20_30 lab=po}
+C {lab_pin.sym} -20 1560 0 0 {name=l_Mput4_-20_0 lab=irefp}
+C {lab_pin.sym} 20 1530 0 0 {name=l_Mput4_20_-30 lab=pu}
+C {lab_pin.sym} 20 1560 0 0 {name=l_Mput4_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1560 0 0 {name=Mput5
 w=1u
 l=40u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1280 1850 0 0 {name=l_Mput5_20_30 lab=po}
-C {lab_pin.sym} 1240 1820 0 0 {name=l_Mput5_-20_0 lab=irefp}
-C {lab_pin.sym} 1280 1790 0 0 {name=l_Mput5_20_-30 lab=pu}
-C {lab_pin.sym} 1280 1820 0 0 {name=l_Mput5_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1820 0 0 {name=Mpsn
+C {lab_pin.sym} 440 1590 0 0 {name=l_Mput5_20_30 lab=po}
+C {lab_pin.sym} 400 1560 0 0 {name=l_Mput5_-20_0 lab=irefp}
+C {lab_pin.sym} 440 1530 0 0 {name=l_Mput5_20_-30 lab=pu}
+C {lab_pin.sym} 440 1560 0 0 {name=l_Mput5_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 1560 0 0 {name=Mpsn
 w=0.5u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 1850 0 0 {name=l_Mpsn_20_30 lab=sumn}
-C {lab_pin.sym} 1660 1820 0 0 {name=l_Mpsn_-20_0 lab=ha}
-C {lab_pin.sym} 1700 1790 0 0 {name=l_Mpsn_20_-30 lab=po}
-C {lab_pin.sym} 1700 1820 0 0 {name=l_Mpsn_20_0 lab=vddh}
-T {PMOS steering, gates at vddh level small switches, fully on with the gate at 0} 1720 1745 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1820 0 0 {name=Mpsp
+C {lab_pin.sym} 860 1590 0 0 {name=l_Mpsn_20_30 lab=sumn}
+C {lab_pin.sym} 820 1560 0 0 {name=l_Mpsn_-20_0 lab=ha}
+C {lab_pin.sym} 860 1530 0 0 {name=l_Mpsn_20_-30 lab=po}
+C {lab_pin.sym} 860 1560 0 0 {name=l_Mpsn_20_0 lab=vddh}
+T {PMOS steering, gates at vddh level small switches, fully on with the gate at 0} 880 1485 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 1560 0 0 {name=Mpsp
 w=0.5u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 2120 1850 0 0 {name=l_Mpsp_20_30 lab=sump}
-C {lab_pin.sym} 2080 1820 0 0 {name=l_Mpsp_-20_0 lab=hb}
-C {lab_pin.sym} 2120 1790 0 0 {name=l_Mpsp_20_-30 lab=po}
-C {lab_pin.sym} 2120 1820 0 0 {name=l_Mpsp_20_0 lab=vddh}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=Mdpn
+C {lab_pin.sym} 1280 1590 0 0 {name=l_Mpsp_20_30 lab=sump}
+C {lab_pin.sym} 1240 1560 0 0 {name=l_Mpsp_-20_0 lab=hb}
+C {lab_pin.sym} 1280 1530 0 0 {name=l_Mpsp_20_-30 lab=po}
+C {lab_pin.sym} 1280 1560 0 0 {name=l_Mpsp_20_0 lab=vddh}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 1560 0 0 {name=Mdpn
 w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 20 2050 0 0 {name=l_Mdpn_20_-30 lab=gnp}
-C {lab_pin.sym} -20 2080 0 0 {name=l_Mdpn_-20_0 lab=db}
-C {lab_pin.sym} 20 2110 0 0 {name=l_Mdpn_20_30 lab=vss}
-C {lab_pin.sym} 20 2080 0 0 {name=l_Mdpn_20_0 lab=vss}
-T {NMOS switch drivers on vdd minimum inverters, the switch gates are a few fF} 40 2005 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2080 0 0 {name=Mdpp
+C {lab_pin.sym} 1700 1530 0 0 {name=l_Mdpn_20_-30 lab=gnp}
+C {lab_pin.sym} 1660 1560 0 0 {name=l_Mdpn_-20_0 lab=db}
+C {lab_pin.sym} 1700 1590 0 0 {name=l_Mdpn_20_30 lab=vss}
+C {lab_pin.sym} 1700 1560 0 0 {name=l_Mdpn_20_0 lab=vss}
+T {NMOS switch drivers on vdd minimum inverters, the switch gates are a few fF} 1720 1485 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1560 0 0 {name=Mdpp
 w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 440 2110 0 0 {name=l_Mdpp_20_30 lab=gnp}
-C {lab_pin.sym} 400 2080 0 0 {name=l_Mdpp_-20_0 lab=db}
-C {lab_pin.sym} 440 2050 0 0 {name=l_Mdpp_20_-30 lab=vdd}
-C {lab_pin.sym} 440 2080 0 0 {name=l_Mdpp_20_0 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 2080 0 0 {name=Mdnn
+C {lab_pin.sym} 2120 1590 0 0 {name=l_Mdpp_20_30 lab=gnp}
+C {lab_pin.sym} 2080 1560 0 0 {name=l_Mdpp_-20_0 lab=db}
+C {lab_pin.sym} 2120 1530 0 0 {name=l_Mdpp_20_-30 lab=vdd}
+C {lab_pin.sym} 2120 1560 0 0 {name=l_Mdpp_20_0 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=Mdnn
 w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 860 2050 0 0 {name=l_Mdnn_20_-30 lab=gnn}
-C {lab_pin.sym} 820 2080 0 0 {name=l_Mdnn_-20_0 lab=d}
-C {lab_pin.sym} 860 2110 0 0 {name=l_Mdnn_20_30 lab=vss}
-C {lab_pin.sym} 860 2080 0 0 {name=l_Mdnn_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 2080 0 0 {name=Mdnp
+C {lab_pin.sym} 20 1790 0 0 {name=l_Mdnn_20_-30 lab=gnn}
+C {lab_pin.sym} -20 1820 0 0 {name=l_Mdnn_-20_0 lab=d}
+C {lab_pin.sym} 20 1850 0 0 {name=l_Mdnn_20_30 lab=vss}
+C {lab_pin.sym} 20 1820 0 0 {name=l_Mdnn_20_0 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1820 0 0 {name=Mdnp
 w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1280 2110 0 0 {name=l_Mdnp_20_30 lab=gnn}
-C {lab_pin.sym} 1240 2080 0 0 {name=l_Mdnp_-20_0 lab=d}
-C {lab_pin.sym} 1280 2050 0 0 {name=l_Mdnp_20_-30 lab=vdd}
-C {lab_pin.sym} 1280 2080 0 0 {name=l_Mdnp_20_0 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 2080 0 0 {name=Mla
+C {lab_pin.sym} 440 1850 0 0 {name=l_Mdnp_20_30 lab=gnn}
+C {lab_pin.sym} 400 1820 0 0 {name=l_Mdnp_-20_0 lab=d}
+C {lab_pin.sym} 440 1790 0 0 {name=l_Mdnp_20_-30 lab=vdd}
+C {lab_pin.sym} 440 1820 0 0 {name=l_Mdnp_20_0 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1820 0 0 {name=Mla
 w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1700 2050 0 0 {name=l_Mla_20_-30 lab=ha}
-C {lab_pin.sym} 1660 2080 0 0 {name=l_Mla_-20_0 lab=d}
-C {lab_pin.sym} 1700 2110 0 0 {name=l_Mla_20_30 lab=vss}
-C {lab_pin.sym} 1700 2080 0 0 {name=l_Mla_20_0 lab=vss}
-T {level shifter to vddh pull-downs with vdd on the gate overpower the long pull-ups at ss_cold} 1720 2005 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 2080 0 0 {name=Mlb
+C {lab_pin.sym} 860 1790 0 0 {name=l_Mla_20_-30 lab=ha}
+C {lab_pin.sym} 820 1820 0 0 {name=l_Mla_-20_0 lab=d}
+C {lab_pin.sym} 860 1850 0 0 {name=l_Mla_20_30 lab=vss}
+C {lab_pin.sym} 860 1820 0 0 {name=l_Mla_20_0 lab=vss}
+T {level shifter to vddh pull-downs with vdd on the gate overpower the long pull-ups at ss_cold} 880 1745 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1820 0 0 {name=Mlb
 w=0.5u
 l=0.13u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 2120 2050 0 0 {name=l_Mlb_20_-30 lab=hb}
-C {lab_pin.sym} 2080 2080 0 0 {name=l_Mlb_-20_0 lab=db}
-C {lab_pin.sym} 2120 2110 0 0 {name=l_Mlb_20_30 lab=vss}
-C {lab_pin.sym} 2120 2080 0 0 {name=l_Mlb_20_0 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2340 0 0 {name=Mlc
+C {lab_pin.sym} 1280 1790 0 0 {name=l_Mlb_20_-30 lab=hb}
+C {lab_pin.sym} 1240 1820 0 0 {name=l_Mlb_-20_0 lab=db}
+C {lab_pin.sym} 1280 1850 0 0 {name=l_Mlb_20_30 lab=vss}
+C {lab_pin.sym} 1280 1820 0 0 {name=l_Mlb_20_0 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1820 0 0 {name=Mlc
 w=0.22u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 2370 0 0 {name=l_Mlc_20_30 lab=ha}
-C {lab_pin.sym} -20 2340 0 0 {name=l_Mlc_-20_0 lab=hb}
-C {lab_pin.sym} 20 2310 0 0 {name=l_Mlc_20_-30 lab=vddh}
-C {lab_pin.sym} 20 2340 0 0 {name=l_Mlc_20_0 lab=vddh}
-T {weak cross-coupled pull-ups} 40 2265 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 2340 0 0 {name=Mld
+C {lab_pin.sym} 1700 1850 0 0 {name=l_Mlc_20_30 lab=ha}
+C {lab_pin.sym} 1660 1820 0 0 {name=l_Mlc_-20_0 lab=hb}
+C {lab_pin.sym} 1700 1790 0 0 {name=l_Mlc_20_-30 lab=vddh}
+C {lab_pin.sym} 1700 1820 0 0 {name=l_Mlc_20_0 lab=vddh}
+T {weak cross-coupled pull-ups} 1720 1745 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1820 0 0 {name=Mld
 w=0.22u
 l=0.5u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 440 2370 0 0 {name=l_Mld_20_30 lab=hb}
-C {lab_pin.sym} 400 2340 0 0 {name=l_Mld_-20_0 lab=ha}
-C {lab_pin.sym} 440 2310 0 0 {name=l_Mld_20_-30 lab=vddh}
-C {lab_pin.sym} 440 2340 0 0 {name=l_Mld_20_0 lab=vddh}
-C {capa.sym} 840 2340 0 0 {name=Cnr
+C {lab_pin.sym} 2120 1850 0 0 {name=l_Mld_20_30 lab=hb}
+C {lab_pin.sym} 2080 1820 0 0 {name=l_Mld_-20_0 lab=ha}
+C {lab_pin.sym} 2120 1790 0 0 {name=l_Mld_20_-30 lab=vddh}
+C {lab_pin.sym} 2120 1820 0 0 {name=l_Mld_20_0 lab=vddh}
+C {capa.sym} 0 2080 0 0 {name=Cnr
 value=1f
 m=1}
-C {lab_pin.sym} 840 2310 0 0 {name=l_Cnr_0_-30 lab=nr}
-C {lab_pin.sym} 840 2370 0 0 {name=l_Cnr_0_30 lab=vss}
-T {wire-load estimates} 880 2265 0 0 0.18 0.18 {}
-C {capa.sym} 1260 2340 0 0 {name=Cnu
+C {lab_pin.sym} 0 2050 0 0 {name=l_Cnr_0_-30 lab=nr}
+C {lab_pin.sym} 0 2110 0 0 {name=l_Cnr_0_30 lab=vss}
+T {wire-load estimates} 40 2005 0 0 0.18 0.18 {}
+C {capa.sym} 420 2080 0 0 {name=Cnu
 value=2f
 m=1}
-C {lab_pin.sym} 1260 2310 0 0 {name=l_Cnu_0_-30 lab=nu}
-C {lab_pin.sym} 1260 2370 0 0 {name=l_Cnu_0_30 lab=vss}
-C {capa.sym} 1680 2340 0 0 {name=Cno
+C {lab_pin.sym} 420 2050 0 0 {name=l_Cnu_0_-30 lab=nu}
+C {lab_pin.sym} 420 2110 0 0 {name=l_Cnu_0_30 lab=vss}
+C {capa.sym} 840 2080 0 0 {name=Cno
 value=2f
 m=1}
-C {lab_pin.sym} 1680 2310 0 0 {name=l_Cno_0_-30 lab=no}
-C {lab_pin.sym} 1680 2370 0 0 {name=l_Cno_0_30 lab=vss}
-C {capa.sym} 2100 2340 0 0 {name=Ccmp
+C {lab_pin.sym} 840 2050 0 0 {name=l_Cno_0_-30 lab=no}
+C {lab_pin.sym} 840 2110 0 0 {name=l_Cno_0_30 lab=vss}
+C {capa.sym} 1260 2080 0 0 {name=Cpr
 value=1f
 m=1}
-C {lab_pin.sym} 2100 2310 0 0 {name=l_Ccmp_0_-30 lab=cmp}
-C {lab_pin.sym} 2100 2370 0 0 {name=l_Ccmp_0_30 lab=vss}
-C {capa.sym} 0 2600 0 0 {name=Ccmn
-value=1f
-m=1}
-C {lab_pin.sym} 0 2570 0 0 {name=l_Ccmn_0_-30 lab=cmn}
-C {lab_pin.sym} 0 2630 0 0 {name=l_Ccmn_0_30 lab=vss}
-C {capa.sym} 420 2600 0 0 {name=Cpr
-value=1f
-m=1}
-C {lab_pin.sym} 420 2570 0 0 {name=l_Cpr_0_-30 lab=pr}
-C {lab_pin.sym} 420 2630 0 0 {name=l_Cpr_0_30 lab=vss}
-C {capa.sym} 840 2600 0 0 {name=Cpu
+C {lab_pin.sym} 1260 2050 0 0 {name=l_Cpr_0_-30 lab=pr}
+C {lab_pin.sym} 1260 2110 0 0 {name=l_Cpr_0_30 lab=vss}
+C {capa.sym} 1680 2080 0 0 {name=Cpu
 value=2f
 m=1}
-C {lab_pin.sym} 840 2570 0 0 {name=l_Cpu_0_-30 lab=pu}
-C {lab_pin.sym} 840 2630 0 0 {name=l_Cpu_0_30 lab=vss}
-C {capa.sym} 1260 2600 0 0 {name=Cpo
+C {lab_pin.sym} 1680 2050 0 0 {name=l_Cpu_0_-30 lab=pu}
+C {lab_pin.sym} 1680 2110 0 0 {name=l_Cpu_0_30 lab=vss}
+C {capa.sym} 2100 2080 0 0 {name=Cpo
 value=2f
 m=1}
-C {lab_pin.sym} 1260 2570 0 0 {name=l_Cpo_0_-30 lab=po}
-C {lab_pin.sym} 1260 2630 0 0 {name=l_Cpo_0_30 lab=vss}
-C {capa.sym} 1680 2600 0 0 {name=Cgnp
+C {lab_pin.sym} 2100 2050 0 0 {name=l_Cpo_0_-30 lab=po}
+C {lab_pin.sym} 2100 2110 0 0 {name=l_Cpo_0_30 lab=vss}
+C {capa.sym} 0 2340 0 0 {name=Cgnp
 value=1f
 m=1}
-C {lab_pin.sym} 1680 2570 0 0 {name=l_Cgnp_0_-30 lab=gnp}
-C {lab_pin.sym} 1680 2630 0 0 {name=l_Cgnp_0_30 lab=vss}
-C {capa.sym} 2100 2600 0 0 {name=Cgnn
+C {lab_pin.sym} 0 2310 0 0 {name=l_Cgnp_0_-30 lab=gnp}
+C {lab_pin.sym} 0 2370 0 0 {name=l_Cgnp_0_30 lab=vss}
+C {capa.sym} 420 2340 0 0 {name=Cgnn
 value=1f
 m=1}
-C {lab_pin.sym} 2100 2570 0 0 {name=l_Cgnn_0_-30 lab=gnn}
-C {lab_pin.sym} 2100 2630 0 0 {name=l_Cgnn_0_30 lab=vss}
-C {capa.sym} 0 2860 0 0 {name=Cha
+C {lab_pin.sym} 420 2310 0 0 {name=l_Cgnn_0_-30 lab=gnn}
+C {lab_pin.sym} 420 2370 0 0 {name=l_Cgnn_0_30 lab=vss}
+C {capa.sym} 840 2340 0 0 {name=Cha
 value=1f
 m=1}
-C {lab_pin.sym} 0 2830 0 0 {name=l_Cha_0_-30 lab=ha}
-C {lab_pin.sym} 0 2890 0 0 {name=l_Cha_0_30 lab=vss}
-C {capa.sym} 420 2860 0 0 {name=Chb
+C {lab_pin.sym} 840 2310 0 0 {name=l_Cha_0_-30 lab=ha}
+C {lab_pin.sym} 840 2370 0 0 {name=l_Cha_0_30 lab=vss}
+C {capa.sym} 1260 2340 0 0 {name=Chb
 value=1f
 m=1}
-C {lab_pin.sym} 420 2830 0 0 {name=l_Chb_0_-30 lab=hb}
-C {lab_pin.sym} 420 2890 0 0 {name=l_Chb_0_30 lab=vss}
+C {lab_pin.sym} 1260 2310 0 0 {name=l_Chb_0_-30 lab=hb}
+C {lab_pin.sym} 1260 2370 0 0 {name=l_Chb_0_30 lab=vss}

@@ -307,3 +307,63 @@ the double-tail stage resolves two equal inputs before the bias is up. With chgt
 corner runs whole. With the default gmin and chgtol at 1e-15 the ss_cold run stopped at 40.5 us,
 and abstol at 1e-14 A brought the 8.2 us stall back, so both tight settings stay. The stall
 reports node vdd each time, which is only the first free node.
+
+**Limit cycle at ss_cold in the reset-level phase.** A sign-off run of the circuit before commit
+e02ab67 at ss_cold gave codes 7, 41 and
+75 (errors -1.52, -1.87 and -2.25 LSB), against -0.58, +0.02 and -0.40 at tt. We ran the 50% frame
+again (`BEADLE_LEVELS=50 signoff sim signoff/beadle.toml channel --corner ss_cold`, commit a4816f6,
+schematic) and counted its decisions from the frame's record by hand: the reset-level phase counted
+105 against an ideal of 106.54, and the signal phase 64 against 63.67. An exact first-order loop
+counts between 0 and 1 above its ideal.
+
+The modulator bench (bench/modulator.sp, one phase with the column, the bench VREF and no logic)
+showed the cause. At ss_cold with the column at 0.70 V the decisions come in runs of up to four
+zeros, and the integrator output at the clock edges spans about 60 mV against 22 mV at tt. The OTA lags the DAC by about a cycle, because at a 0.60 V input CM its PMOS inputs have no
+headroom (G near 1 uS, fiota note), so the loop sees each DAC step late. The phase then ends with a
+residue of up to about three counts, and where in its cycle it ends depends on the start. With the
+column held from the operating point the phase counted 107, and with the column brought up 30 us
+before the conversion as row select does, 105, as in the frame. At tt the same case runs in single
+zeros. Hand variants of the bench of commit a4816f6, schematic (longest run of the rarer decision,
+span of outp - outn at the clock edges):
+
+| Case | Corner | Count | Ideal | Longest run | Span, mV |
+|---|---|---|---|---|---|
+| column 0.70 V, held | ss_cold | 107 | 106.53 | 4 | 59.9 |
+| column 0.70 V, brought up at 2 us | ss_cold | 105 | 106.51 | 4 | 58.7 |
+| same, with a faster Rin bypass (0.44 Ru) | ss_cold | 105 | 106.53 | 4 | 60.1 |
+| column 0.70 V, brought up at 2 us | tt | 107 | 106.48 | 1 | 22.5 |
+| column 0.50 V (summing nodes at 0.50 V) | ss_cold | 65 | 64.00 | 2 | 16.8 |
+| column 0.34 V (summing nodes at 0.42 V) | ss_cold | 31 | 29.97 | 2 | 26.3 |
+| column 0.60 V, negative input 0.40 V (summing nodes at 0.50 V) | ss_cold | | | 2 | 28.5 |
+| column 0.70 V, 1 x 27 um sinks, brought up at 2 us | ss_cold | | | 2 | 34.8 |
+
+The 0.60/0.40 V case and the last one stopped with 'timestep too small' at 282.5 us and 198.5 us
+(the step was bounded at 50 ns then), so only their first 125 and 83 cycles are counted. A faster
+Rin bypass, which settled the summing-node CM before the conversion, did not help, so the slow CM
+tail after row select is not the cause. Moving the input CM from 0.60 to 0.50 V at the same input
+difference shortened the runs to two.
+
+We tried common-mode sinks in the dac that hold both summing nodes below (vinp + vinn)/2 (dac note).
+Frames at 90%, schematic, by hand runs of `BEADLE_LEVELS=90 signoff sim signoff/beadle.toml channel
+--corner CORNER`, with the decision counts worked out from each frame's record:
+
+| Corner, circuit | Code | Ideal | Error, LSB | Counts R / S (ideal) | Column, first cycle against window, mV | CPU, s |
+|---|---|---|---|---|---|---|
+| ss_cold, no sinks (the sign-off run above) | 75 | 77.25 | -2.25 | | | |
+| ss_cold, 1 x 27 um sinks (e02ab67) | 77 | 77.264 | -0.26 by hand | 107 (106.43) / 30 (29.17) | -0.52 / +0.76 | 2556, 2 runs |
+| ss_cold, unit-copy sinks (9cb872b) | 76 | 77.269 | -1.27 | 106 (106.40) / 30 (29.13) | -0.43 / +0.85 | 952 |
+| tt, 1 x 27 um sinks (e02ab67) | 77 | 77.409 | -0.41 | 108 (107.64) / 31 (30.23) | | 1186 |
+| ff_hot, 1 x 27 um sinks (e02ab67) | 77 | 77.611 | none printed | 103 (103.49) / 26 (25.88) | +0.59 / +1.20 | 1110 |
+| ff_hot, unit-copy sinks (9cb872b) | 78 | 77.609 | none printed | 104 (103.54) / 26 (25.93) | +0.45 / +1.06 | 1133 |
+
+The ss_cold error of e02ab67 was worked out by hand from code90 and ideal90_lsb, because the 10%
+frame of the same command was stopped by hand to free a processor, and the command then printed no
+combined figure. At ff_hot the bench printed no error with either sink, because the column in the
+first cycle of the signal window sat more than 1 mV above its window average. The sinks move the
+summing-node CM only after the Rin bypass opens, and the changing current moves the column through
+the window (dac note). Power at tt was 0.379 uW and cm_settle stayed within 15 mV at every corner
+with the sinks. The sinks were taken out, so the circuit is again that of commit a4816f6, and
+code_90 at ss_cold is still open. With the unit-copy sinks of 9cb872b, the modulator bench as now
+committed (column brought up at 2 us) counted at ss_cold 106 against 106.45 with runs of at most two zeros, so
+a CM shift that does not move when the bypass opens, or a fiota that keeps its PMOS headroom up to
+a 0.60 V input CM, is the next step. The 10% and 50% levels were not run with the sinks.

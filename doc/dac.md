@@ -60,3 +60,13 @@ Four times the copies' area was not free of trouble. NMOS copies of w = 1 um, l 
 
 In two trial sizings (1 x 80 um NMOS copies with the 2 x 40 um bias units, and 0.5 x 100 um copies) the dac_glitch deck stopped at tt with 'timestep too small' on the summing-node source, near 11 us into the supply ramp. The final sizing did not stop at any corner, but the stall is numerical and may come back with other sizes.
 
+Common-mode sinks on the summing nodes were tried and taken out again. They were meant to hold both summing nodes below (vinp + vinn)/2, so that fiota keeps its PMOS headroom at ss_cold in the reset-level phase (channel note, limit cycle at ss_cold). Each side sank a steady current through Rin from the column and VREF, mirrored from nr under cascodes on irefn. The sink currents, against the dac without sinks, in a hand operating-point deck of bias, rarray and dac with both summing nodes on 0.60 V sources (schematic):
+
+| Sink a side, nA | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| one 1 x 27 um device under a 3 x 10 um cascode (commit e02ab67) | 4.92 | 2.94 | 8.76 |
+| two unit copies under two unit cascodes (commit 9cb872b) | 5.00 | 3.77 | 7.38 |
+
+The single device was meant to carry three copies' current, but because of the reverse short-channel effect its ratio to a copy moved from 1.6 (ss_cold) to 2.4 (ff_hot). Two unit copies give 2/5 of I_D at every corner, a shift of 60 mV. With both summing nodes held at 0.33 V the current out of sump (unit and sink) changed by 0.1% against 0.60 V at ss_cold and 0.6% at ff_hot, so the NMOS cascodes kept their headroom.
+
+The sinks failed at ff_hot. The summing nodes reach their shifted level only when the Rin bypass opens, and then with Rin Cint (about 48 us), so the current that the column supplies keeps changing through the conversion window and the column follows it through the pixel's output resistance. In the 90% frame at ff_hot the column in the first cycle of the signal window sat 1.20 mV (e02ab67) and 1.06 mV (9cb872b) above its window average, past the 1 mV that the channel bench allows, so no code error was printed. A sink that does not move the CM when the bypass opens (a larger sink during the bypass, or the shift made inside fiota) is still open.

@@ -93,6 +93,23 @@ The bench fiota_gm holds both outputs at 0.45 V and steps the differential input
 
 The small-signal G is 4.4 uS, it falls to 3.6 uS at 20 mV and to 1.9 uS at 60 mV, and the stage cannot give much more than 120 nA on average: the skew of the input stage saturates at a fraction of the oscillation period, so the average is well below I_on. Every current that the integrator asks for must stay well inside this curve, or the summing-node error no longer averages to zero over a phase and the transfer compresses (see the channel note).
 
+### Input common mode
+
+fiota_gm now steps the input CM through eight levels with the bias cell feeding the starve currents, and the outputs held at vdd/2. At tt the curve hardly moves with the CM. At ss_cold the stage is strong only between about 0.40 and 0.50 V. Above that the PMOS inputs, with their gates near 0.6 V and vdd at 0.81 V, leave the charge tail no headroom on tp, and below it the NMOS inputs run short of gate drive. Average output current in nA (`tools/sim bench/fiota_gm.sp CORNER` at commit a4816f6, schematic):
+
+| Input CM, V | tt, vd = 20 mV | tt, vd = 60 mV | ss_cold, vd = 10 mV | ss_cold, vd = 20 mV | ss_cold, vd = 60 mV |
+|---|---|---|---|---|---|
+| 0.30 | 58.2 | 126.6 | 10.7 | 20.3 | 65.3 |
+| 0.34 | 68.3 | 129.8 | 17.8 | 38.7 | 107.8 |
+| 0.40 | 73.8 | 121.3 | 26.3 | 61.5 | 123.1 |
+| 0.45 | 73.7 | 116.3 | 33.1 | 63.6 | 122.5 |
+| 0.50 | 70.0 | 112.8 | 31.0 | 58.2 | 120.9 |
+| 0.55 | 64.6 | 110.3 | 14.9 | 28.1 | 86.3 |
+| 0.60 | 61.7 | 111.0 | 9.3 | 15.9 | 40.4 |
+| 0.64 | 59.3 | 113.7 | 7.2 | 12.5 | 27.4 |
+
+At ss_cold and 0.60 V, where the summing nodes sat in the reset-level phase, G is near 1 uS against 3 uS at 0.45 V. The integrator then lags the DAC by about a cycle, which the channel note describes under Design failures met. Moving the summing nodes down with common-mode sinks in the dac helped at ss_cold but moved the column at ff_hot (dac note), so it was taken out again.
+
 ## Open issues
 
 The decision delay at tt (123 ns, falling x) is above the 100 ns that the plan gives the decision path, and I_on·t_d/CL is 7.9 mV against the 7.5 mV sizing target. The overshoot itself stays below 1% at every corner, so CL was left at 4.06 pF.
