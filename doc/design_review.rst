@@ -184,14 +184,19 @@ with the plan for corners, mismatch and the drawn core.
      - serious
      - The bench channel_startup ramps the supplies with the logic in reset and holds the time until
        the OTA oscillates, the output CM and vcm settle, the comparator resolves and the bias holds to
-       30 us (the project's row channel_startup). vcm now comes from two diodes at vdd/2.
-     - channel_startup at every corner
+       30 us (the project's row channel_startup). vcm comes from two diodes at vdd/2, and the
+       degenerated bias, whose copies no longer load pg, holds within 19 to 25 us instead of ringing.
+     - channel_startup at every corner and at the crossings
    * - RV10
-     - err90 was -1.57 LSB at ff_hot and -1.17 at ss_cold against -0.33 at tt.
-     - minor
-     - At ss_cold the reset-level phase puts the summing nodes near 0.60 V, where fiota's input
-       PMOS pair is nearly off and the OTA's average drive saturates near 45 nA (channel note).
-     - channel bench at every corner
+     - err90 was -1.57 LSB at ff_hot and -1.17 at ss_cold against -0.33 at tt, and -2.25 at ss_cold
+       after the redesign of cmfb.
+     - serious
+     - At ss_cold the reset-level phase put the summing nodes near 0.60 V, where fiota's input PMOS
+       have no tail headroom, the OTA lags the DAC by about a cycle and the loop limit-cycles (channel
+       note). The dac now sinks a steady common-mode current from each summing node, which holds
+       them about 90 mV lower, and intcap adds five times that sink while the Rin bypass is on, so
+       the summing-node CM does not move when the bypass opens and the column stays settled.
+     - modulator bench; channel bench at every corner
    * - RV11
      - The output CM rose by 125 mV when row select brought the column up and fell back only at the
        fixed sink's rate, so the two phases saw different CM trajectories.
