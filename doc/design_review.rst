@@ -193,9 +193,9 @@ with the plan for corners, mismatch and the drawn core.
      - serious
      - At ss_cold the reset-level phase put the summing nodes near 0.60 V, where fiota's input PMOS
        have no tail headroom, the OTA lags the DAC by about a cycle and the loop limit-cycles (channel
-       note). The dac now sinks a steady common-mode current from each summing node, which holds
-       them about 90 mV lower, and intcap adds five times that sink while the Rin bypass is on, so
-       the summing-node CM does not move when the bypass opens and the column stays settled.
+       note). The dac now sinks a small steady common-mode current from each summing node, which
+       holds them about 50 mV lower. Larger sinks moved the column through the conversion window
+       after the Rin bypass opens (dac note).
      - modulator bench; channel bench at every corner
    * - RV11
      - The output CM rose by 125 mV when row select brought the column up and fell back only at the

@@ -15,13 +15,14 @@ T {NMOS unit and steering} 560 940 0 0 0.3 0.3 {}
 T {NMOS switch drivers on vdd} 820 60 0 0 0.3 0.3 {}
 T {wire-load estimates} 1660 300 0 0 0.3 0.3 {}
 T {common-mode sinks} 1160 -470 0 0 0.3 0.3 {}
-T {A steady 7.3 nA (tt) from each summing node
-sets both 88 mV (I Rin) below (vinp + vinn)/2.
+T {A steady 4.1 nA (tt) from each summing node
+sets both about 50 mV (I Rin) below (vinp + vinn)/2.
 At ss_cold fiota's PMOS inputs run out of tail
 headroom above a 0.55 V input CM, so the
-reset-level phase is moved down.
-Three reference copies on 7 Ru/2 units, the
-reference's 0.05 V drop at 7.5 nA; cascode
+reset-level phase is moved down. Kept small: the
+shift builds up with Rin Cint after the bypass
+opens and moves the column through the window.
+Two reference copies on 7 Ru; cascode
 at the unit's current density} 1160 -440 0 0 0.2 0.2 {}
 T {Ru for the reference and 4 Ru/5 for the unit,
 0.1 V of degeneration: vddh leaves room for it
@@ -453,7 +454,7 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -110 0 0 {name=Mcmp[1:3]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -110 0 0 {name=Mcmp[1:2]
 w=1u
 l=56u
 ng=1
@@ -462,67 +463,67 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1200 -20 0 0 {name=Rcmp1
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1200 60 0 0 {name=Rcmp2
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1200 140 0 0 {name=Rcmp3
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1200 220 0 0 {name=Rcmp4
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1200 300 0 0 {name=Rcmp5
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1200 380 0 0 {name=Rcmp6
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1200 460 0 0 {name=Rcmp7
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -200 0 0 {name=Mcmpc
 w=3u
 l=10u
@@ -530,7 +531,7 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -110 0 0 {name=Mcmn[1:3]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -110 0 0 {name=Mcmn[1:2]
 w=1u
 l=56u
 ng=1
@@ -539,67 +540,67 @@ model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/rhigh.sym} 1340 -20 0 0 {name=Rcmn1
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1340 60 0 0 {name=Rcmn2
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1340 140 0 0 {name=Rcmn3
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1340 220 0 0 {name=Rcmn4
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1340 300 0 0 {name=Rcmn5
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1340 380 0 0 {name=Rcmn6
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/rhigh.sym} 1340 460 0 0 {name=Rcmn7
 w=0.5u
-l=308.7u
+l=617.6u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
-value=1M}
+value=2M}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1320 -200 0 0 {name=Mcmnc
 w=3u
 l=10u

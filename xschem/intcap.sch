@@ -44,18 +44,11 @@ T {l=40u for 3 nA at tt (0.2 nA
 at ss_cold, 12.8 nA at ff_hot)} 1620 500 0 0 0.2 0.2 {}
 T {one operating point at any vdd,
 so no start-up circuit} 1620 650 0 0 0.2 0.2 {}
-T {pstarve is not used inside the
-cell, kept in the port list} 1290 705 0 0 0.2 0.2 {}
+T {not used inside the cell,
+kept in the port list} 1290 705 0 0 0.2 0.2 {}
 T {wire loads, with bypb and bypon
 running to rarray across the core} 1900 650 0 0 0.2 0.2 {}
 
-T {bypass sinks: while bypon is high, each summing node
-sinks five times the dac's common-mode sink, so the drop
-over the one Rin unit left matches the drop over all six
-afterwards, and the summing-node CM does not move when the
-bypass opens} 520 160 0 0 0.2 0.2 {}
-T {two copies of the nstarve diode,
-40 nA a side at tt} 60 330 0 0 0.2 0.2 {}
 N 60 -400 1250 -400 {lab=sump}
 N 60 100 1250 100 {lab=sumn}
 
@@ -426,53 +419,3 @@ N 2050 790 2050 840 {lab=vss}
 N 2160 790 2160 840 {lab=vss}
 N 2270 790 2270 840 {lab=vss}
 N 2380 790 2380 840 {lab=vss}
-N 220 170 220 150 {lab=sumn}
-N 220 200 250 200 {lab=vss}
-N 220 230 220 260 {lab=bsn}
-N 220 290 220 320 {lab=vss}
-N 220 320 220 340 {lab=vss}
-N 420 170 420 150 {lab=sump}
-N 420 200 450 200 {lab=vss}
-N 420 230 420 260 {lab=bsp}
-N 420 290 420 320 {lab=vss}
-N 420 320 420 340 {lab=vss}
-C {lab_pin.sym} 220 150 0 1 {name=l200 lab=sumn}
-C {lab_pin.sym} 180 200 0 0 {name=l201 lab=bypon}
-C {lab_pin.sym} 250 200 0 1 {name=l202 lab=vss}
-C {lab_wire.sym} 220 245 0 1 {name=l203 lab=bsn}
-C {lab_pin.sym} 180 290 0 0 {name=l204 lab=nstarve}
-C {lab_pin.sym} 220 340 0 1 {name=l205 lab=vss}
-C {lab_pin.sym} 420 150 0 1 {name=l206 lab=sump}
-C {lab_pin.sym} 380 200 0 0 {name=l207 lab=bypon}
-C {lab_pin.sym} 450 200 0 1 {name=l208 lab=vss}
-C {lab_wire.sym} 420 245 0 1 {name=l209 lab=bsp}
-C {lab_pin.sym} 380 290 0 0 {name=l210 lab=nstarve}
-C {lab_pin.sym} 420 340 0 1 {name=l211 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=Mbsn
-w=0.5u
-l=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 290 0 0 {name=Mbcn[1:2]
-w=0.5u
-l=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=Mbsp
-w=0.5u
-l=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 290 0 0 {name=Mbcp[1:2]
-w=0.5u
-l=5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}

@@ -102,7 +102,7 @@ shortest bench at the crossings, outside CI). `tools/sim DECK CORNER` runs one d
 | colload | col ncol vss | column current sink, 0.5 uA |
 | bias | vref rb irefn irefp ncol nstarve pstarve vdd vss | 5T amplifier, PMOS pass device onto Rb with nulled Miller compensation, 10 nA reference copies, column and starving bias, start-up; every copy that sets the full scale degenerated with rhigh |
 | rarray | vinp sump vinn sumn rb bypon bypb vdd vss | Rin pair (6 Ru each, 12 MOhm) and Rb (5 Ru, 10 MOhm) from a 2 MOhm unit, with dummies, and the reset bypass of five Rin units a side |
-| dac | sump sumn d db irefn irefp vdd vddh vss | cascoded PMOS (VDDH) and NMOS units of 12.5 nA, mirrored 5:4 from 10 nA references and degenerated with rhigh, steering switches and drivers, a common-mode sink of about 7.3 nA on each summing node |
+| dac | sump sumn d db irefn irefp vdd vddh vss | cascoded PMOS (VDDH) and NMOS units of 12.5 nA, mirrored 5:4 from 10 nA references and degenerated with rhigh, steering switches and drivers, a common-mode sink of about 4 nA on each summing node |
 | fiota | inp inn outp outn cmc nstarve pstarve vdd vss | FIA input stage, starved inverter chain, C-element, pulsed output stage, CL, Riso; cmc is unused |
 | cmfb | outp outn cmc nstarve pstarve vdd vss | vdd/2 reference, replica inverter that servos the sense rails, a sense inverter on each output, current sources and sinks on outp and outn (cmc is the gate of the sources) |
 | intcap | sump sumn outp outn rst byp bypon bypb nstarve pstarve vdd vss | 2 x Cint (cap_cmim, 4 pF), T-switch resets and their drivers, and the drivers of rarray's bypass (bypon, bypb) |

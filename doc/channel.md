@@ -90,35 +90,32 @@ because the channel bench releases the logic reset at 30 us.
 ### Results
 
 `signoff sim signoff/beadle.toml channel_startup --corner CORNER` on the schematic of commit
-6ca5b35 (degenerated bias and dac, the dac's common-mode sinks and intcap's bypass sinks), vcm from
+c1efdda (degenerated bias and dac, the dac's first common-mode sinks of 7.3 nA), vcm from
 intcap's diode stack and the replica-biased cmfb. Levels marked final are the average over 58 to 60
-us, and the drifts are the last window against the one 10 us earlier. The runs took 146 s (ff_hot),
-137 s (ss_cold) and 159 s (tt) of CPU.
+us, and the drifts are the last window against the one 10 us earlier. The smaller sinks of the
+present dac were not run in this bench outside CI.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| settle_us (limit 30 us) | 23.8 | 25 | 29 |
-| settle_ota_us | 23.8 | 23.4 | 21.3 |
-| fosc_mhz at the end | 1.49 | 0.99 | 1.20 |
+| settle_us (limit 30 us) | 24.5 | 27.2 | 25 |
+| settle_ota_us | 24.5 | 27.2 | 20.7 |
+| fosc_mhz at the end | 1.63 | 0.97 | 1.35 |
 | settle_comp_us | 11.5 | 15.5 | 7.5 |
 | valid_instants (of 29) | 23 | 21 | 25 |
 | settle_bias_us | 21 | 25 | 19 |
-| rb_v, final | 0.4998 | 0.4994 | 0.5002 |
-| settle_cm_us | 17 | 17 | 29 |
-| cm_v, final | 0.4458 | 0.4032 | 0.4799 |
-| cm_drift_mv | +0.44 | +2.16 | +1.39 |
+| rb_v, final | 0.4998 | 0.4994 | 0.5003 |
+| settle_cm_us | 17 | 15 | 25 |
+| cm_v, final | 0.4458 | 0.4032 | 0.4823 |
+| cm_drift_mv | +0.38 | +1.96 | +1.56 |
 | settle_vcm_us | 9 | 13 | 9 |
 | vcm_v, final | 0.4500 | 0.4049 | 0.4950 |
 
-Every part holds within 30 us at every corner, the output CM at ff_hot with one clock period to
-spare. The logic holds the Rin bypass on through the start-up, so the bypass sinks pull both
-summing nodes down by about 90 mV, and at ff_hot the CM then holds 4 us later than without them
-(25 us with the degenerated bias alone, same bench). The bias holds from 19 to 25 us after the
-start of the ramp, where the previous, undegenerated bias rang with a period of 20 to 30 us at tt
-and ss_cold and never held within 60 us (commit bf4834c: settle_bias_us 1000, 1000 and 29,
-settle_us 1000, 1000 and 31). The degenerated copies load pg far less, and the bias cell's own
-start-up fell from 36.6, 42.6 and 28.7 us to 19.8, 22.7 and 18.4 us (bias note). With the
-degenerated bias alone the start-up took 24.5, 27.2 and 25 us.
+Every part holds within 30 us at every corner. The latest is the OTA at ss_cold (27.2 us), whose
+period follows the input CM as the summing nodes settle. The bias holds from 19 to 25 us after the
+start of the ramp, where the previous, undegenerated bias rang with a period of 20 to 30 us at tt and
+ss_cold and never held within 60 us (commit bf4834c: settle_bias_us 1000, 1000 and 29, settle_us
+1000, 1000 and 31). The degenerated copies load pg far less, and the bias cell's own start-up fell
+from 36.6, 42.6 and 28.7 us to 19.8, 22.7 and 18.4 us (bias note).
 
 ### Crossings
 

@@ -20,7 +20,9 @@ The NMOS switches (w = 0.5 um, l = 0.5 um) are driven by minimum inverters on vd
 
 ## Common-mode sinks
 
-Each summing node also carries a steady sink of about 7.3 nA (tt), mirrored from the NMOS reference: three reference copies on seven Ru/2 units, which drop the reference's 0.05 V at 7.5 nA, under a cascode (w = 3 um, l = 10 um) at the unit's current density. The two sinks pull both summing nodes by about 88 mV (I Rin) below the middle of vinp and vinn. At ss_cold fiota's PMOS inputs run out of tail headroom above an input CM of about 0.55 V, and without the sinks the summing nodes sit near 0.60 V while the reset level is converted. The sinks cancel in the difference, apart from their mismatch, which is an offset that CDS removes.
+Each summing node also carries a steady sink of about 4.1 nA (tt, from a hand estimate of the copies' operating point), mirrored from the NMOS reference: two reference copies on seven Ru units in series under a cascode (w = 3 um, l = 10 um) on irefn. The sinks pull both summing nodes about 50 mV below the middle of vinp and vinn (I Rin), which at ss_cold takes the reset-level phase off the input CM near 0.60 V where fiota's PMOS inputs run out of tail headroom and the loop limit-cycles (channel note). They cancel in the difference, apart from their mismatch, which is an offset that CDS removes.
+
+The sinks are kept small on purpose. The shift builds up only after the Rin bypass opens, with Rin Cint (about 48 us), so the column supplies a current that changes through the conversion window and moves through the pixel's output resistance. The channel bench allows 1 mV between the first cycle of a window and its average. Sinks of 7.4 nA at ff_hot moved the column by 1.06 mV there, and about 5.5 nA at ss_cold (I_b scaled) by 1.06 mV in the signal window (design failures below), so the sinks now carry about 55% of that.
 
 ## Schematic
 
@@ -101,3 +103,5 @@ Common-mode sinks on the summing nodes were tried and taken out again. They were
 The single device was meant to carry three copies' current, but because of the reverse short-channel effect its ratio to a copy moved from 1.6 (ss_cold) to 2.4 (ff_hot). Two unit copies give 2/5 of I_D at every corner, a shift of 60 mV. With both summing nodes held at 0.33 V the current out of sump (unit and sink) changed by 0.1% against 0.60 V at ss_cold and 0.6% at ff_hot, so the NMOS cascodes kept their headroom.
 
 The sinks failed at ff_hot. The summing nodes reach their shifted level only when the Rin bypass opens, and then with Rin Cint (about 48 us), so the current that the column supplies keeps changing through the conversion window and the column follows it through the pixel's output resistance. In the 90% frame at ff_hot the column in the first cycle of the signal window sat 1.20 mV (e02ab67) and 1.06 mV (9cb872b) above its window average, past the 1 mV that the channel bench allows, so no code error was printed. A sink that does not move the CM when the bypass opens (a larger sink during the bypass, or the shift made inside fiota) is still open.
+
+A first version of the common-mode sinks (three reference copies on seven Ru/2 units, 7.3 nA at tt) gave good codes at ss_cold (8, 43 and 77 against 8.52, 42.89 and 77.27, `signoff sim signoff/beadle.toml channel --corner ss_cold` at commit c1efdda) but moved the column by 1.06 mV in the first cycle of the 90% signal window, so no code error was printed there. Bypass sinks in intcap, five times the steady sink while the Rin bypass was on, were meant to keep the summing-node CM from moving when the bypass opens, but the bypass switches' own resistance upset the 1:5 balance, and at tt the column moved by 1.11 mV in the first cycle of the reset window (commit 6ca5b35, 90% frame, `BEADLE_LEVELS=90`). They were taken out again, and the steady sinks were halved instead.

@@ -6,8 +6,6 @@ The cell holds the two integrating capacitors and their reset switches. Each Cin
 
 Each reset path is a T-switch, two transmission gates in series, one from sump to sumn and one from outp to outn. Shorting the two summing nodes and the two outputs clears the differential charge of the capacitors and leaves their common-mode charge alone, so the summing nodes stay at (col + vref)/2 through the reset. A reset from each summing node to its own output would pull the summing nodes to the output common mode of 0.45 V instead, and the column load through Rin would then step at every phase start (see the channel note). While the reset is off, a small hold gate ties each middle node to vcm, so the outer gates see only the difference between their node and vcm. rst arrives at vddd level and drives two inverters at vdd (rstb, rston). A rst above vdd keeps the first inverter's PMOS off. A second pair of minimum inverters turns byp, also at vddd level, into bypon and bypb for the Rin bypass in rarray.
 
-The cell also sinks current from both summing nodes while the Rin bypass is on. The dac sinks a steady common-mode current of about 7.3 nA (tt) from each summing node, which holds them 88 mV below the middle of the column and VREF through Rin (dac note). With the bypass on, only one of the six Rin units is left, so that steady sink alone would hold the nodes only 15 mV down, and the remaining 73 mV would then build up after the bypass opens with Rin Cint (about 48 us), drawing a changing current from the column through the whole conversion window. The bypass sinks add five times the steady sink while bypon is high: each is an NMOS switch (w = 0.5 um, l = 0.5 um) with its gate on bypon over two copies of the nstarve diode (w = 0.5 um, l = 5 um), 40 nA a side at tt. The drop over the one unit then matches the drop over all six afterwards, and the summing-node CM stays put when the bypass opens. The column's current steps by the bypass sink when the bypass opens, which the pixel's source follower takes up within a fraction of a microsecond, three cycles before the conversion starts.
-
 R_on is worst at ss_cold near 0.39 V, where neither device of a gate is far above threshold at 0.81 V of gate drive. Each switch device is 30 um wide (ng=10, l=0.13u), and the PMOS wells sit on the middle node to remove their body effect, which lowers the resistance of a gate at 0.45 V about four times at ss_cold. The NMOS bodies stay at vss.
 
 vcm is the midpoint of two long PMOS diodes in series from vdd to vss (w=0.15u, l=40u, the same devices as cmfb's reference). Each sits in its own well with the bulk on its source, so the two carry the same current at the same Vsg and vcm is vdd/2, the output CM target: 0.405 V at ss_cold, 0.450 V at tt and 0.495 V at ff_hot. The stack needs no bias and draws 3.0 nA at tt (0.21 nA at ss_cold, 12.8 nA at ff_hot). Its only load is the leakage that the summing nodes and outputs send through the off gates into the middle nodes. With the summing nodes at the top of their range this lifts vcm by 1 mV at tt and 6.6 mV at ff_hot. A diode stack has a single operating point at any supply, so it needs no start-up circuit.
@@ -23,8 +21,7 @@ nstarve and pstarve are no longer used inside the cell. They stay in the port li
 | rst | in | vddd | reset, active high |
 | byp | in | vddd | Rin bypass, active high, ends two cycles before rst |
 | bypon, bypb | out | vdd | the bypass drive, bypon high and bypb low while byp is high, for rarray |
-| nstarve | in | bias | gate of the bypass sinks |
-| pstarve | in | bias | not used inside the cell |
+| nstarve, pstarve | in | bias | not used inside the cell |
 | vdd, vss | supply | | |
 
 ## Measured figures
