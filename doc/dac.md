@@ -52,7 +52,7 @@ Currents are with d = 0 (ip from the PMOS unit into sump, in from the NMOS unit 
 | in_na at 0.34 / 0.45 / 0.64 V | 12.50 / 12.51 / 12.54 | 9.39 / 9.40 / 9.41 | 18.43 / 18.48 / 18.55 |
 | qglitch_fc (q_up + q_dn) | 0.006 | 0.015 | 0.007 |
 
-These come from `tools/sim bench/dac_glitch.sp CORNER` on the netlists of the degenerated bias and dac before they were drawn, whose device lines are identical, in the same order, to those of the drawn schematics. The charge rule asks for q_up + q_dn of at most 1.2 fC. The undegenerated cell gave 12.46 / 12.49 nA at tt and 0.45 V, and qglitch_fc from 0.007 to 0.088.
+These come from `tools/sim bench/dac_glitch.sp CORNER` on the netlists of the degenerated bias and dac before they were drawn, whose device lines are identical, in the same order, to those of the drawn schematics. With the common-mode sinks (commit 4469539) the bench reads each sink together with the unit on its node, so ip falls and in rises by the sink: 8.44 and 16.55 nA at tt and 0.45 V, 12.29 and 24.56 nA at ff_hot, with qglitch_fc 0.056 and 0.011 fC. ss_cold was not run with the sinks. The charge rule asks for q_up + q_dn of at most 1.2 fC. The undegenerated cell gave 12.46 / 12.49 nA at tt and 0.45 V, and qglitch_fc from 0.007 to 0.088.
 
 Without mismatch, the columns bench gives a full scale of +0.05% (tt) and +0.04% (ss_cold) with the degenerated cells (`--samples 0`, the drawn schematics; ff_hot stopped at the bench's own check, see the columns note). The undegenerated cells gave -0.20% (tt), -0.08% (ss_cold) and -0.47% (ff_hot) against 600 mV, where the first cut gave +0.15%, -0.01% and +0.54% (`signoff sim signoff/beadle.toml columns --corner tt,ss_cold,ff_hot --samples 0`, commit b2ae3e6 and the first cut's cells in a scratch clone). At 90% of a 400 mV swing a span 1% smaller raises the code by about 0.8 LSB, so these shifts move err90 by about +0.3 LSB at tt and +0.8 LSB at ff_hot. This is an estimate; the channel frames were not run.
 
