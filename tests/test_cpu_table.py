@@ -49,7 +49,19 @@ class Table(unittest.TestCase):
         table, missing = cpu_table.collect(self.spec)
         self.assertEqual(len(missing), 1)
         self.assertIn("ota_step/ff_hot/run.log", missing[0])
-        self.assertIn("no CPU time in ota_step/ff_hot", cpu_table.render(table, missing))
+        text = cpu_table.render(table, missing)
+        self.assertIn("no analysis time in ota_step/ff_hot", text)
+        self.assertIsNone(table["ota_step"]["ff_hot"])
+        ota = next(line for line in text.splitlines() if line.startswith("ota_step"))
+        self.assertIn("n/a", ota)
+        self.assertTrue(ota.endswith("51.0"))
+
+    def test_point_with_one_timed_log_keeps_its_time(self):
+        (self.spec / "channel/ff_hot/level90").mkdir()
+        (self.spec / "channel/ff_hot/level90/run.log").write_text("stopped early\n")
+        table, missing = cpu_table.collect(self.spec)
+        self.assertAlmostEqual(table["channel"]["ff_hot"], 107.5)
+        self.assertEqual(len(missing), 1)
 
 
 class OneLog(unittest.TestCase):

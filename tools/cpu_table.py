@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""CPU seconds of every bench at every corner of a sign-off run, from the ngspice logs it leaves."""
+"""Analysis seconds of every bench at every corner of a sign-off run, from the ngspice logs it leaves.
+
+ngspice's 'Total analysis time' is elapsed time, not CPU time, so on a loaded machine it overstates
+the CPU that a run took. The true CPU total of CI is the `times` line that .ci/run prints."""
 import re
 import sys
 from pathlib import Path
@@ -12,7 +15,7 @@ class MissingTime(Exception):
 
 
 def analysis_seconds(text):
-    """CPU seconds of one ngspice run, from the line that 'rusage time' prints last."""
+    """Elapsed analysis seconds of one ngspice run, from the line that 'rusage time' prints last."""
     found = ANALYSIS.findall(text)
     if not found:
         raise MissingTime("no 'Total analysis time' line")
@@ -30,14 +33,24 @@ def collect(spec_folder):
         logs = sorted(point.rglob("run*.log"))
         if not logs:
             continue
-        total = 0.0
+        total, timed = 0.0, 0
         for log in logs:
             try:
                 total += analysis_seconds(log.read_text(errors="replace"))
+                timed += 1
             except MissingTime as error:
                 missing.append(f"{log.relative_to(spec_folder)}: {error}")
-        table.setdefault(point.parent.name, {})[point.name] = total
+        # a point none of whose logs has a time is shown as n/a, never as zero
+        table.setdefault(point.parent.name, {})[point.name] = total if timed else None
     return table, missing
+
+
+def cell(row, point, width):
+    if point not in row:
+        return f"{'':>{width + 2}}"
+    if row[point] is None:
+        return f"{'n/a':>{width + 2}}"
+    return f"{row[point]:>{width + 2}.1f}"
 
 
 def render(table, missing):
@@ -49,11 +62,12 @@ def render(table, missing):
     grand = 0.0
     for bench in sorted(table):
         row = table[bench]
-        cells = "".join(f"{row[point]:>{width + 2}.1f}" if point in row else f"{'':>{width + 2}}" for point in points)
-        lines.append(f"{bench:<16}{cells}{sum(row.values()):>10.1f}")
-        grand += sum(row.values())
+        cells = "".join(cell(row, point, width) for point in points)
+        known = sum(value for value in row.values() if value is not None)
+        lines.append(f"{bench:<16}{cells}{known:>10.1f}")
+        grand += known
     lines.append(f"{'total':<16}{'':>{(width + 2) * len(points)}}{grand:>10.1f}")
-    lines += [f"no CPU time in {entry}" for entry in missing]
+    lines += [f"no analysis time in {entry}" for entry in missing]
     return "\n".join(lines)
 
 

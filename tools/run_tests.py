@@ -25,10 +25,10 @@ def signoff(config):
     print(process.stdout, flush=True)
     spec = ROOT / "build/signoff" / config.stem / "spec"
     if spec.is_dir():
-        print(f"== CPU seconds of the ngspice runs of {config}")
+        print(f"== analysis seconds (elapsed, not CPU) of the ngspice runs of {config}")
         print(cpu_table.render(*cpu_table.collect(spec)), flush=True)
     else:
-        print(f"== no run folder {spec.relative_to(ROOT)}, so no CPU table")
+        print(f"== no run folder {spec.relative_to(ROOT)}, so no table of analysis seconds")
     return accepted(process.returncode, process.stdout)
 
 

@@ -27,38 +27,40 @@ and aims at 1.2 uW.
 ## Results
 
 Figures from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the
-model is not built. Two runs made them:
+model is not built. Run C made every figure below: `.ci/run` on a clean clone of commit 4469539,
+which ran `signoff run signoff/beadle.toml` (verdict SIGNOFF OPEN, every open item in
+signoff/pending). Later commits change only the tools' labels and the documents.
 
-- run B, `signoff run signoff/beadle.toml` of commit 5ddcda6;
-- run T, `signoff sim signoff/beadle.toml channel --corner tt` of commit 5db1cc3.
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_tt, largest code error | at most 2 LSB | 0.58 | | |
+| code_10, error at 10% (code against ideal) | ±2 LSB | -0.58 (8 / 8.58) | +0.48 (9 / 8.52) | -0.61 (8 / 8.61) |
+| code_50, error at 50% | ±2 LSB | +0.02 (43 / 42.98) | -0.88 (42 / 42.88) | -0.10 (43 / 43.10) |
+| code_90, error at 90% | ±2 LSB | -0.41 (77 / 77.41) | -0.26 (77 / 77.26) | -0.60 (77 / 77.60) |
+| full_swing (project row), error at 100% | ±2 LSB | | | -1.23 (85 / 86.23) |
+| power, pixel supply excluded | at most 1.2 uW | 0.396 uW | | |
+| ota_overshoot, 50 mV step, worst of three input CMs | at most 30% | 1.05% | 1.92% | 0.50% |
+| cm_loop_overshoot | at most 30% | 0.93% | 2.44% | 5.24% |
+| cm_settle (project row), output CM error after a column step | ±30 mV | -5.5 mV | +3.7 mV | -15.3 mV |
+| bias_loop_overshoot | at most 30% | 6.90% | 2.22% | 11.46% |
+| startup, bias from the supply ramp | at most 50 us | 19.8 us | 22.6 us | 18.4 us |
+| channel_startup (project row), whole channel from the supply ramp | at most 30 us | 24.5 us | 27.2 us | 25.0 us |
+| noise (stretch), estimate from .noise | at most 0.25 LSB rms | 0.035 | | |
+| offset_before_cds (stretch, no limit), sigma of 30 seeds | | 3.16 LSB | | |
+| logic_bench, failures | 0 | 0 | | |
+| logic_reset, unknown outputs | 0 | 0 | | |
+| flow_violations (routed sequencer) | 0 | 0 | | |
+| flow_setup_slack, worst of slow and fast Liberty, 5% derate | at least 0 | 1598.23 ns | | |
+| flow_hold_slack, same | at least 0 | 0.118 ns | | |
+| column_offset, gain_mismatch, inl, model_agreement | | open | | |
+| clock_1mhz (stretch) | at most 2 LSB | not measured | | |
 
-Run T repeats the tt frames of run B, which stopped at 188.6 us with 'timestep too small' before
-chgtol was set at tt. The circuits are the same in both runs.
-
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| function_tt, largest code error | at most 2 LSB | 0.53 | | | T |
-| code_10, error at 10% | ±2 LSB | -0.53 | +0.54 | +0.40 | T, B |
-| code_50, error at 50% | ±2 LSB | +0.08 | +0.19 | -1.08 | T, B |
-| code_90, error at 90% | ±2 LSB | -0.33 | -1.17 | -1.57 | T, B |
-| full_swing (project row), error at 100% | ±2 LSB | | | -1.20 | B |
-| power, pixel supply excluded | at most 1.2 uW | 0.395 uW | (0.198) | (0.807) | T, B |
-| ota_overshoot, 50 mV step, worst of three input CMs | at most 30% | 1.09% | 3.08% | 0.55% | B |
-| cm_loop_overshoot | at most 30% | 0.87% | 2.35% | 9.56% | B |
-| bias_loop_overshoot | at most 30% | 12.49% | 10.42% | 13.14% | B |
-| startup, from the supply ramp | at most 50 us | 17.9 us | 23.0 us | 16.1 us | B |
-| noise (stretch), estimate from .noise | at most 0.25 LSB rms | 0.072 | | | B |
-| logic_bench, failures | 0 | 0 | | | B |
-| logic_reset, unknown outputs | 0 | 0 | | | B |
-| flow_violations (routed sequencer) | 0 | 0 | | | B |
-| flow_setup_slack, worst of slow and fast Liberty, 5% derate | at least 0 | 1598.23 ns | | | B |
-| flow_hold_slack, same | at least 0 | 0.118 ns | | | B |
-| column_offset, gain_mismatch, inl, model_agreement | | open | | | model not built |
-| clock_1mhz (stretch) | at most 2 LSB | not measured | | | CI run of 95f8a0d: column 2.67 mV off in the first reset cycle |
-
-Power in brackets is printed at the other corners but judged at tt only. The codes and the
-reset levels behind the errors are in the channel note. Every open item, with its reason, is in
-signoff/pending.
+The columns bench of run C gives a full-scale sigma of 0.59% over its 30 seeds at tt (columns
+note). The frames took 1040 to 1470 s of CPU each, none stopped, and the whole run took 307 minutes
+of CPU (the `times` line that .ci/run prints) in 47 minutes on this machine. The 1 MHz stretch run
+gave codes 9, 42 and 77 against 8.44, 42.81 and 77.2, but its column sat 3.05 mV off in the first
+reset cycle, so no error was printed. The codes and reset levels behind the errors are in the
+channel note. Every open item, with its reason, is in signoff/pending.
 
 ## Sign-off
 
@@ -89,7 +91,7 @@ shortest bench at the crossings, outside CI). `tools/sim DECK CORNER` runs one d
 | xschem/ | xschem schematics of the leaf cells, drawn by hand, the source of their netlists |
 | rtl/ | sequencer and up/down counter, the d_cosim top, and their benches |
 | bench/ | ngspice benches, the channel and columns commands and their measurement code |
-| tools/ | tools/sim (one deck at a corner or crossing), the CPU table of the sign-off runs and the test command |
+| tools/ | tools/sim (one deck at a corner or crossing), the table of ngspice analysis seconds of the sign-off runs and the test command |
 | signoff/ | sign-off configuration, the locked limits and the open items |
 | doc/ | design notes of each block, the design review and the design failures |
 | tests/ | unit tests; tests/cases holds the project's own test inputs |

@@ -205,7 +205,7 @@ two test frames at tt with the cut ramp, at 484.5 us). bench/channel.py therefor
 level again at the fine settings of the first sign-off runs (chgtol 1e-16 and ngspice's trtol of 1
 for XSPICE circuits), and once more with the time step bounded at 10 ns if that stops too. It keeps
 the log of each stopped run as run_SETTINGS.log and prints runsNN, the number of runs a level took.
-The CPU table of `make test` counts the stopped runs as well. A run at the fine settings also stopped
+The table of analysis seconds that `make test` prints counts the stopped runs as well. A run at the fine settings also stopped
 once (ss_cold, 222.5 us, with the single-ramp clock), which is why the ladder has a third step.
 
 `make channel-fine` runs one frame a corner (50%) at the fine settings alone. The code of a level can
@@ -215,8 +215,12 @@ integrator state 0.7 mV apart between the fine and fast settings, and the signal
 one apart and the state 14 mV apart, against 25 mV a count.
 
 A frame at the fast settings takes 1100 to 1600 s of CPU, and a stopped level costs its partial run
-on top of a fine one (3500 to 3800 s at tt). The target of about 400 s is not reached, and the whole
-.ci/run stays above 3 CPU-hours (see the CPU table that `make test` prints).
+on top of a fine one (3500 to 3800 s at tt). The frame's own cpuNN_s comes from the operating
+system's account of the ngspice process. The table that `make test` prints is built from ngspice's
+'Total analysis time', which is elapsed time and overstates the CPU when the machine is loaded (it
+summed to 30 000 s in a CI run that took 18 400 s of CPU). The target of about 400 s is not reached,
+and the whole .ci/run stays above 3 CPU-hours: 307 CPU-minutes in the CI run of commit 4469539, by
+the `times` line that .ci/run prints.
 
 ## Design failures met
 
