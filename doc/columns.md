@@ -98,6 +98,10 @@ The raw offset is not set by bias or dac at all: the OTA contributes about 2.3 L
 
 The degenerated cells were reached in three steps: the first cut (2.71%), larger undegenerated copies (1.16%), where the copies' gate capacitance on pg held the bias loop's start-up near the startup row and the copies could not grow further, and the degenerated copies (0.60%).
 
+## With the common-mode sinks
+
+The dac now sinks a steady current of about 4 nA from each summing node (dac note). The static deck reads the units from the sources that hold the summing nodes, so since then dac_in_na carries the NMOS unit plus one sink and dac_ip_na the PMOS unit less the other (16.63 and 8.39 nA in seed 1 of the CI run of commit 4469539). The full scale takes their sum, in which the two sinks cancel apart from their mismatch, and the 30 seeds of that run gave 0.59%. The deck must read the units alone before the model takes these figures, which is listed as open.
+
 ## Design failures met
 
 The first comparator deck stepped the input within one transient, stopping it after each decision with `stop when` and continuing with `resume`. In one seed of 30 the transient ran past a stop, ended, and the next `resume` started a new analysis, so two decisions read the same input and the search ended 0.125 mV wide. The command failed that sample, as it should. Each decision is now a transient of its own from the operating point, which costs the same CPU. On the three seeds compared, the two methods agree within 0.2 mV.
