@@ -22,7 +22,7 @@ The NMOS switches (w = 0.5 um, l = 0.5 um) are driven by minimum inverters on vd
 
 Each summing node also carries a steady sink of 4.05 nA at tt and 6.09 nA at ff_hot (the change of the dac_glitch currents against the dac without sinks, `tools/sim bench/dac_glitch.sp CORNER` at commit 4469539, schematic), mirrored from the NMOS reference: two reference copies on seven Ru units in series under a cascode (w = 3 um, l = 10 um) on irefn. The sinks pull both summing nodes about 50 mV below the middle of vinp and vinn (I Rin), which at ss_cold takes the reset-level phase off the input CM near 0.60 V where fiota's PMOS inputs run out of tail headroom and the loop limit-cycles (channel note). They cancel in the difference, apart from their mismatch, which is an offset that CDS removes.
 
-The sinks are kept small on purpose. The shift builds up only after the Rin bypass opens, with Rin Cint (about 48 us), so the column supplies a current that changes through the conversion window and moves through the pixel's output resistance. The channel bench allows 1 mV between the first cycle of a window and its average. Sinks of 7.4 nA at ff_hot moved the column by 1.06 mV there, and about 5.5 nA at ss_cold (I_b scaled) by 1.06 mV in the signal window (design failures below), so the sinks now carry about 55% of that: 6.1 nA at ff_hot, which by the same proportion would move the column by about 0.9 mV there.
+The sinks are kept small on purpose. The shift builds up only after the Rin bypass opens, with Rin Cint (about 48 us), so the column supplies a current that changes through the conversion window and moves through the pixel's output resistance. The channel bench allows 1 mV between the first cycle of a window and its average. Sinks of 7.4 nA at ff_hot moved the column by 1.06 mV there, and about 5.5 nA at ss_cold (I_b scaled) by 1.06 mV in the signal window (design failures below), so the sinks now carry about 55% of that: 6.1 nA at ff_hot, which by the same proportion would move the column by about 0.9 mV there. In the CI run of commit 4469539 the column moved by 0.93 mV at ff_hot and 0.81 mV at ss_cold between the first cycle of the 90% signal window and its average, inside the bench's 1 mV but with little to spare. A shift that does not build up after the bypass opens would remove this and is not designed yet.
 
 ## Schematic
 
