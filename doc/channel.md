@@ -23,33 +23,36 @@ full swing comes closest to the lower end of the span (VREF − 300 mV = 0.20 V)
 
 ## Results
 
-Codes from the schematic, run T (tt, commit 5db1cc3) and run B (ss_cold and ff_hot, commit
-5ddcda6); see the README for the commands. The ideal code is the difference of the averaged column
-voltage over the two windows, divided by 4.6875 mV. Every frame passed the swing, reset-level and
-first-cycle checks.
+Codes from the schematic, run C of the README (`.ci/run` on a clean clone of commit 4469539, which
+ran `signoff run signoff/beadle.toml`; a second CI run of commit 3673a61, with the same circuits,
+gave the same codes). The ideal code is the difference of the averaged column voltage over the two
+windows, divided by 4.6875 mV. Every frame passed the swing, reset-level and first-cycle checks, and
+none stopped, so every level ran once at the fast settings.
 
 | Corner | Level | Swing (mV) | Reset level (V) | Code | Ideal | Error (LSB) | CPU (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 10% | 40.0 | 0.7052 | 8 | 8.53 | -0.53 | 3512 |
-| tt | 50% | 201.2 | 0.7052 | 43 | 42.92 | +0.08 | 3484 |
-| tt | 90% | 362.5 | 0.7052 | 77 | 77.33 | -0.33 | 3488 |
-| ss_cold | 10% | 39.7 | 0.6992 | 9 | 8.46 | +0.54 | 1062 |
-| ss_cold | 50% | 200.7 | 0.6992 | 43 | 42.81 | +0.19 | 1150 |
-| ss_cold | 90% | 361.7 | 0.6992 | 76 | 77.17 | -1.17 | 1186 |
-| ff_hot | 10% | 40.3 | 0.6864 | 9 | 8.60 | +0.40 | 3147 |
-| ff_hot | 50% | 201.9 | 0.6864 | 42 | 43.08 | -1.08 | 3146 |
-| ff_hot | 90% | 363.6 | 0.6864 | 76 | 77.58 | -1.57 | 3146 |
-| ff_hot | 100% | 404.1 | 0.6864 | 85 | 86.20 | -1.20 | 3043 |
+| tt | 10% | 40.2 | 0.7052 | 8 | 8.58 | -0.58 | 1456 |
+| tt | 50% | 201.5 | 0.7052 | 43 | 42.98 | +0.02 | 1471 |
+| tt | 90% | 362.8 | 0.7052 | 77 | 77.41 | -0.41 | 1461 |
+| ss_cold | 10% | 39.9 | 0.7001 | 9 | 8.52 | +0.48 | 1040 |
+| ss_cold | 50% | 201.0 | 0.7001 | 42 | 42.88 | -0.88 | 1141 |
+| ss_cold | 90% | 362.2 | 0.7001 | 77 | 77.26 | -0.26 | 1104 |
+| ff_hot | 10% | 40.4 | 0.6843 | 8 | 8.61 | -0.61 | 1313 |
+| ff_hot | 50% | 202.0 | 0.6843 | 43 | 43.10 | -0.10 | 1320 |
+| ff_hot | 90% | 363.8 | 0.6843 | 77 | 77.60 | -0.60 | 1287 |
+| ff_hot | 100% | 404.2 | 0.6843 | 85 | 86.23 | -1.23 | 1251 |
 
-Channel power, pixel supply excluded, is 0.395 uW at tt, 0.198 uW at ss_cold
-and 0.807 uW at ff_hot. The CPU times are per frame, with the frames of three corners
-and other benches sharing 8 cores; tt and ff_hot run with chgtol at 1e-16 C.
+Channel power, pixel supply excluded, is 0.396 uW at tt, 0.217 uW at ss_cold and 0.785 uW at
+ff_hot. The CPU times are per frame (cpuNN_s, the operating system's account of each ngspice
+process), with the frames of three corners and the other benches sharing 8 cores. Before the
+degenerated bias and the dac's common-mode sinks, the CI run of commit 9fdf66d gave -2.25 LSB at
+90% at ss_cold, and a sign-off run of the same circuit -1.52 and -1.87 at 10 and 50% (see Design
+failures met).
 
-At a 1 MHz clock (the stretch row clock_1mhz, CI run of commit 95f8a0d) the codes were 7, 42 and 75
-against 8.38, 42.74 and 77.11, and no error was printed: the column in the first cycle of the reset
-window sat 2.67 mV off its window average. The reset phase and the bypass are counted in cycles, so
-at 1 MHz the bypass lasts 13 us, under two of its 8 us time constants, and the column is still
-moving at t0.
+At a 1 MHz clock (the stretch row clock_1mhz, run C) the codes were 9, 42 and 77 against 8.44,
+42.81 and 77.20, and no error was printed: the column in the first cycle of the reset window sat
+3.05 mV off its window average. The reset phase and the bypass are counted in cycles, so at 1 MHz
+the bypass lasts 13 us, under two of its 8 us time constants, and the column is still moving at t0.
 
 ## Start-up from a supply ramp
 
@@ -92,8 +95,8 @@ because the channel bench releases the logic reset at 30 us.
 `signoff sim signoff/beadle.toml channel_startup --corner CORNER` on the schematic of commit
 c1efdda (degenerated bias and dac, the dac's first common-mode sinks of 7.3 nA), vcm from
 intcap's diode stack and the replica-biased cmfb. Levels marked final are the average over 58 to 60
-us, and the drifts are the last window against the one 10 us earlier. The smaller sinks of the
-present dac were not run in this bench outside CI.
+us, and the drifts are the last window against the one 10 us earlier. With the smaller sinks of
+the present dac, run C gave settle_us of 24.5, 27.2 and 25.0 us at tt, ss_cold and ff_hot.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -356,8 +359,16 @@ combined figure. At ff_hot the bench printed no error with either sink, because 
 first cycle of the signal window sat more than 1 mV above its window average. The sinks move the
 summing-node CM only after the Rin bypass opens, and the changing current moves the column through
 the window (dac note). Power at tt was 0.379 uW and cm_settle stayed within 15 mV at every corner
-with the sinks. The sinks were taken out, so the circuit is again that of commit a4816f6, and
-code_90 at ss_cold is still open. With the unit-copy sinks of 9cb872b, the modulator bench as now
+with the sinks. These sinks were taken out again at the time. With the unit-copy sinks of 9cb872b, the modulator bench as now
 committed (column brought up at 2 us) counted at ss_cold 106 against 106.45 with runs of at most two zeros, so
 a CM shift that does not move when the bypass opens, or a fiota that keeps its PMOS headroom up to
-a 0.60 V input CM, is the next step. The 10% and 50% levels were not run with the sinks.
+a 0.60 V input CM, looked like the next step. The 10% and 50% levels were not run with those sinks.
+
+The sinks came back in the degenerated dac (dac note). Three reference copies on seven Ru/2 units
+(7.3 nA at tt) gave codes 8, 43 and 77 against 8.52, 42.89 and 77.27 at ss_cold (commit c1efdda),
+but the column moved by 1.06 mV in the first cycle of the 90% signal window there. Bypass sinks in
+intcap, meant to keep the summing-node CM from moving when the bypass opens, moved the column by
+1.11 mV in the reset window at tt, because the bypass switches' resistance upset their balance
+(commit 6ca5b35), and were taken out. The sinks now in the dac carry 4.05 nA at tt and 6.09 nA at
+ff_hot, and run C met every code row with the column inside its 1 mV (0.81 mV at ss_cold and 0.93
+mV at ff_hot in the 90% signal window, the closest cases).

@@ -93,7 +93,7 @@ The first drawing of the schematic listed its devices in another order than the 
 
 The undegenerated mirrors (1 x 80 um NMOS copies, 1 x 8 under 1 x 40 um PMOS composites) spread by 0.93% and 0.59% over the 30 seeds, and larger copies settled too slowly for the dac_glitch bench. Degenerating both mirrors with rhigh units brought the spreads to 0.44% and 0.21% with shorter copies.
 
-Common-mode sinks on the summing nodes were tried and taken out again. They were meant to hold both summing nodes below (vinp + vinn)/2, so that fiota keeps its PMOS headroom at ss_cold in the reset-level phase (channel note, limit cycle at ss_cold). Each side sank a steady current through Rin from the column and VREF, mirrored from nr under cascodes on irefn. The sink currents, against the dac without sinks, in a hand operating-point deck of bias, rarray and dac with both summing nodes on 0.60 V sources (schematic):
+Common-mode sinks on the summing nodes were first tried in the undegenerated dac and taken out again. They were meant to hold both summing nodes below (vinp + vinn)/2, so that fiota keeps its PMOS headroom at ss_cold in the reset-level phase (channel note, limit cycle at ss_cold). Each side sank a steady current through Rin from the column and VREF, mirrored from nr under cascodes on irefn. The sink currents, against the dac without sinks, in a hand operating-point deck of bias, rarray and dac with both summing nodes on 0.60 V sources (schematic):
 
 | Sink a side, nA | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -102,6 +102,6 @@ Common-mode sinks on the summing nodes were tried and taken out again. They were
 
 The single device was meant to carry three copies' current, but because of the reverse short-channel effect its ratio to a copy moved from 1.6 (ss_cold) to 2.4 (ff_hot). Two unit copies give 2/5 of I_D at every corner, a shift of 60 mV. With both summing nodes held at 0.33 V the current out of sump (unit and sink) changed by 0.1% against 0.60 V at ss_cold and 0.6% at ff_hot, so the NMOS cascodes kept their headroom.
 
-The sinks failed at ff_hot. The summing nodes reach their shifted level only when the Rin bypass opens, and then with Rin Cint (about 48 us), so the current that the column supplies keeps changing through the conversion window and the column follows it through the pixel's output resistance. In the 90% frame at ff_hot the column in the first cycle of the signal window sat 1.20 mV (e02ab67) and 1.06 mV (9cb872b) above its window average, past the 1 mV that the channel bench allows, so no code error was printed. A sink that does not move the CM when the bypass opens (a larger sink during the bypass, or the shift made inside fiota) is still open.
+The sinks failed at ff_hot. The summing nodes reach their shifted level only when the Rin bypass opens, and then with Rin Cint (about 48 us), so the current that the column supplies keeps changing through the conversion window and the column follows it through the pixel's output resistance. In the 90% frame at ff_hot the column in the first cycle of the signal window sat 1.20 mV (e02ab67) and 1.06 mV (9cb872b) above its window average, past the 1 mV that the channel bench allows, so no code error was printed. A sink that does not move the CM when the bypass opens (a larger sink during the bypass, or the shift made inside fiota) was the next step then.
 
 A first version of the common-mode sinks (three reference copies on seven Ru/2 units, 7.3 nA at tt) gave good codes at ss_cold (8, 43 and 77 against 8.52, 42.89 and 77.27, `signoff sim signoff/beadle.toml channel --corner ss_cold` at commit c1efdda) but moved the column by 1.06 mV in the first cycle of the 90% signal window, so no code error was printed there. Bypass sinks in intcap, five times the steady sink while the Rin bypass was on, were meant to keep the summing-node CM from moving when the bypass opens, but the bypass switches' own resistance upset the 1:5 balance, and at tt the column moved by 1.11 mV in the first cycle of the reset window (commit 6ca5b35, 90% frame, `BEADLE_LEVELS=90`). They were taken out again, and the steady sinks were halved instead.
