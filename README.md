@@ -29,7 +29,8 @@ and aims at 1.2 uW.
 Figures from the schematic with estimated wire loads. Nothing is drawn or extracted yet, and the
 model is not built. Run C made every figure below: `.ci/run` on a clean clone of commit 4469539,
 which ran `signoff run signoff/beadle.toml` (verdict SIGNOFF OPEN, every open item in
-signoff/pending). Later commits change only the tools' labels and the documents.
+signoff/pending). Later commits change only the table of analysis seconds that `make test` prints
+(run again in CI at commit 3673a61, with the same figures) and the documents.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
