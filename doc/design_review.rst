@@ -5,7 +5,7 @@ The plan of the channel was reviewed before design work by reading it against th
 and working concrete cases through it by hand. Nothing was simulated in the review. Each finding
 below has its failing case, the fix now in the design, and the test or run that covers it. No limit
 of the specification was eased. Findings DR1 to DR13 come from the first review round, SR1 and
-SR2 from a second reading of the plan, and RV1 to RV11 from a review of the first circuit as built,
+SR2 from a second reading of the plan, and RV1 to RV12 from a review of the first circuit as built,
 with the plan for corners, mismatch and the drawn core.
 
 .. list-table::
@@ -204,3 +204,9 @@ with the plan for corners, mismatch and the drawn core.
      - cmfb sources and sinks current on outp and outn, so it drives the CM both ways.
      - cm_settle at every corner (the project's row cm_settle); the channel bench prints the output
        CM in the first cycle of each window
+   * - RV12
+     - ss_cold code errors read as repeatable, but the limit cycle moves a code by more than one
+       count with the frame's start or time step.
+     - minor
+     - README and channel note say they come from one run.
+     - channel note, Results

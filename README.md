@@ -56,12 +56,15 @@ signoff/pending). Later commits change only the table of analysis seconds that `
 | column_offset, gain_mismatch, inl, model_agreement | | open | | |
 | clock_1mhz (stretch) | at most 2 LSB | not measured | | |
 
-The columns bench of run C gives a full-scale sigma of 0.59% over its 30 seeds at tt (columns
-note). The frames took 1040 to 1470 s of CPU each, none stopped, and the whole run took 307 minutes
-of CPU (the `times` line that .ci/run prints) in 47 minutes on this machine. The 1 MHz stretch run
-gave codes 9, 42 and 77 against 8.44, 42.81 and 77.2, but its column sat 3.05 mV off in the first
-reset cycle, so no error was printed. The codes and reset levels behind the errors are in the
-channel note. Every open item, with its reason, is in signoff/pending.
+The columns bench of run C gives a full-scale sigma of 0.59% over its 30 seeds at tt (columns note).
+The frames took 1040 to 1470 s of CPU each, none stopped, and the whole run took 307 minutes of CPU
+(the `times` line that .ci/run prints) in 47 minutes on this machine. The 1 MHz stretch run gave
+codes 9, 42 and 77 against 8.44, 42.81 and 77.2, but its column sat 3.05 mV off in the first reset
+cycle, so no error was printed. At ss_cold the code at a level is not repeatable to one count. The
+loop's limit cycle there (channel note) leaves a residue that depends on the OTA's phase when the
+conversion starts, so the ss_cold errors above come from one run and move by more than one count
+with the start of the frame or the simulator's time step. The codes and reset levels behind the
+errors are in the channel note. Every open item, with its reason, is in signoff/pending.
 
 ## Sign-off
 

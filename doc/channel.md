@@ -27,7 +27,11 @@ Codes from the schematic, run C of the README (`.ci/run` on a clean clone of com
 ran `signoff run signoff/beadle.toml`; a second CI run of commit 3673a61, with the same circuits,
 gave the same codes). The ideal code is the difference of the averaged column voltage over the two
 windows, divided by 4.6875 mV. Every frame passed the swing, reset-level and first-cycle checks, and
-none stopped, so every level ran once at the fast settings.
+none stopped, so every level ran once at the fast settings. At ss_cold the code at a level is not
+repeatable to one count. The limit cycle of the reset-level phase (see Design failures met) leaves a
+residue that depends on the OTA's phase when the conversion starts, so the ss_cold errors below come
+from one run and move by more than one count with the start of the frame or the simulator's time
+step.
 
 | Corner | Level | Swing (mV) | Reset level (V) | Code | Ideal | Error (LSB) | CPU (s) |
 |---|---|---|---|---|---|---|---|
@@ -211,11 +215,14 @@ the log of each stopped run as run_SETTINGS.log and prints runsNN, the number of
 The table of analysis seconds that `make test` prints counts the stopped runs as well. A run at the fine settings also stopped
 once (ss_cold, 222.5 us, with the single-ramp clock), which is why the ladder has a third step.
 
-`make channel-fine` runs one frame a corner (50%) at the fine settings alone. The code of a level can
-differ by one between two settings, because the OTA's oscillation reaches the sampling edges at
-another phase when the step sequence changes. In the tt frame above, the reset phase ended with the
-integrator state 0.7 mV apart between the fine and fast settings, and the signal phase with the count
-one apart and the state 14 mV apart, against 25 mV a count.
+`make channel-fine` runs one frame a corner (50%) at the fine settings alone. The code of a level
+can differ by one between two settings at tt, because the OTA's oscillation reaches the sampling
+edges at another phase when the step sequence changes. At ss_cold it can differ by more than one,
+because the limit cycle (see Limit cycle at ss_cold in the reset-level phase, under Design failures
+met) sets the residue at the end of each phase, and a different start of the frame moves it in the
+same way. In the tt frame above, the reset phase ended with the integrator state 0.7 mV apart
+between the fine and fast settings, and the signal phase with the count one apart and the state 14
+mV apart, against 25 mV a count.
 
 A frame at the fast settings takes 1100 to 1600 s of CPU, and a stopped level costs its partial run
 on top of a fine one (3500 to 3800 s at tt). The frame's own cpuNN_s comes from the operating
